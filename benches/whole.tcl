@@ -1,0 +1,214 @@
+# ----------------------------------------------------------------------------
+# whole.tcl    Whole-circuit bench: calibration, step, ac and noise
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches measure.tcl]
+
+namespace eval whole {
+  variable istep   20e-6
+  variable trst    1e-6
+  variable tstep   3.2e-6
+  variable tend    4e-6
+  variable rest_tolerance 5e-3
+}
+
+proc whole::setting {name} {
+  if {![info exists ::env($name)] || $::env($name) eq ""} {
+    error "$name is not set: run this bench through signoff"
+  }
+  return $::env($name)
+}
+
+# ---------------------------------------------------------------- decks
+
+proc whole::deck {mode stimulus} {
+  global root
+  set template [read [set channel [open [file join $root benches whole_deck.tpl]]]][close $channel]
+  return [string map [list \
+    @MODE@     $mode \
+    @HEADER@   [setting SIGNOFF_HEADER] \
+    @NETLIST@  [setting SIGNOFF_NETLIST] \
+    @ROOT@     $root \
+    @CPD@      [setting SIGNOFF_CPD] \
+    @STIMULUS@ $stimulus] $template]
+}
+
+proc whole::run {folder name text} {
+  set deck [file join $folder $name.sp]
+  set log [file join $folder $name.log]
+  set channel [open $deck w]
+  puts $channel $text
+  close $channel
+  # The shell's times builtin gives the CPU time of the ngspice run.
+  set script "cd '$folder' && ngspice -b '$name.sp' >'$name.log' 2>&1; status=\$?; times >'$name.cpu'; exit \$status"
+  set status [catch {exec -ignorestderr sh -c $script} message]
+  set channel [open $log]
+  set output [read $channel]
+  close $channel
+  if {$status} {
+    error "ngspice failed on $deck: $message (see $log)"
+  }
+  foreach line [split $output \n] {
+    if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|no such vector|failed!} $line]} {
+      error "ngspice reported '[string trim $line]' in $log"
+    }
+  }
+  return $output
+}
+
+# User and system time of the children, the second line of the shell's times
+proc whole::cpu_seconds {folder name} {
+  set channel [open [file join $folder $name.cpu]]
+  set lines [split [string trim [read $channel]] \n]
+  close $channel
+  if {[llength $lines] != 2 || ![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} [lindex $lines 1] -> um us sm ss]} {
+    error "no CPU time in $name.cpu"
+  }
+  return [expr {60 * $um + $us + 60 * $sm + $ss}]
+}
+
+# ---------------------------------------------------------------- transient
+
+proc whole::first_after {times time} {
+  foreach candidate $times {
+    if {$candidate > $time} {
+      return $candidate
+    }
+  }
+  return ""
+}
+
+proc whole::trials {table vdd} {
+  variable tstep
+  set half [expr {$vdd / 2.0}]
+  set rises [measure::crossings $table v(inj) $half rise 0 $tstep]
+  set releases [measure::crossings $table v(rst_cmp) $half fall 0 $tstep]
+  set resets [measure::crossings $table v(rst_cmp) $half rise 0 $tstep]
+  if {[llength $rises] != 5} {
+    error "the calibration ran [llength $rises] trials, not 5"
+  }
+  set result {}
+  set number 0
+  foreach rise $rises {
+    incr number
+    set release [first_after $releases $rise]
+    set reset [first_after $resets $rise]
+    if {$release eq "" || $reset eq ""} {
+      error "trial $number has no latch release or no latch reset"
+    }
+    set code [measure::code $table {v(sel0) v(sel1) v(sel2) v(sel3) v(sel4)} $rise $half]
+    set before [measure::mean $table v(x1.vo) [expr {$rise - 20e-9}] [expr {$rise - 1e-9}]]
+    set settled [measure::mean $table v(x1.vo) [expr {$reset - 40e-9}] $reset]
+    set threshold [measure::mean $table v(x1.vth) [expr {$reset - 40e-9}] $reset]
+    set step [expr {$settled - $before}]
+    set crossed [expr {[measure::extreme $table v(cmp) $release $reset max] > $half}]
+    dict set result $number [dict create \
+      code       $code \
+      step_mv    [expr {1e3 * $step}] \
+      margin_pct [expr {100.0 * ($threshold - $settled) / $step}] \
+      release_mv [expr {1e3 * ([measure::at $table v(x1.vo) $release] - [measure::at $table v(x1.vth) $release])}] \
+      crossed    $crossed]
+  }
+  return $result
+}
+
+proc whole::transient {folder} {
+  variable istep
+  variable trst
+  variable tstep
+  variable tend
+  variable rest_tolerance
+  global root
+
+  set channel [open [file join $root benches whole_tran.inc]]
+  set stimulus [read $channel]
+  close $channel
+  set log [run $folder whole_tran [deck transient $stimulus]]
+  set table [measure::read_table [file join $folder whole_tran.txt]]
+  set vdd [setting SIGNOFF_VDD]
+  set half [expr {$vdd / 2.0}]
+
+  set released [measure::first_crossing $table v(rst_buf) $half rise 0 $tstep]
+  set done [measure::first_crossing $table v(done) $half rise $released $tstep]
+  set step [measure::step $table v(vout) $tstep $tend]
+  set core_step [measure::step $table v(x1.vo) $tstep $tend]
+  set input_step [measure::step $table v(vin) $tstep $tend]
+  set trials [trials $table $vdd]
+
+  set figures [dict create \
+    code          [measure::code $table {v(code0) v(code1) v(code2) v(code3) v(code4)} [expr {$tstep - 50e-9}] $half] \
+    t_cal_us      [expr {1e6 * ($done - $released)}] \
+    step_kohm     [expr {[dict get $step height] / $istep / 1e3}] \
+    overshoot_pct [dict get $step overshoot_pct] \
+    startup_us    [expr {1e6 * [measure::settling $table v(x1.vo) 0 $trst $rest_tolerance]}] \
+    idd_ma        [expr {-1e3 * [measure::mean $table i(vsupply) [expr {$tstep - 300e-9}] [expr {$tstep - 50e-9}]]}] \
+    vo_rest       [dict get $core_step before] \
+    vout_rest     [dict get $step before] \
+    rf_tran_kohm  [expr {([dict get $core_step height] - [dict get $input_step height]) / $istep / 1e3}] \
+    pair_gm_ms    [expr {-1e3 * $istep / [dict get $input_step height]}] \
+    cpu_tran_s    [cpu_seconds $folder whole_tran]]
+
+  set margins {}
+  set releases {}
+  dict for {number trial} $trials {
+    dict for {name value} $trial {
+      dict set figures trial${number}_$name $value
+    }
+    dict set margins $number [dict get $trial margin_pct]
+    dict set releases $number [dict get $trial release_mv]
+  }
+  dict set figures margin_min_pct [lindex [measure::worst $margins min] 1]
+  dict set figures margin_max_pct [lindex [measure::worst $margins max] 1]
+  dict set figures release_max_mv [lindex [measure::worst $releases max] 1]
+  return $figures
+}
+
+# ---------------------------------------------------------------- ac and noise
+
+proc whole::small_signal {folder code} {
+  global root
+  set vdd [setting SIGNOFF_VDD]
+  set channel [open [file join $root benches whole_small.inc]]
+  set stimulus [read $channel]
+  close $channel
+  set levels {}
+  for {set bit 0} {$bit < 5} {incr bit} {
+    lappend levels @SEL$bit@ [expr {($code >> $bit) & 1 ? $vdd : 0}]
+  }
+  set log [run $folder whole_small [deck "small signal" [string map $levels $stimulus]]]
+  set values [measure::figures $log {zt_db rf_ohm vo_mid vout_mid f3db in_10meg}]
+  dict with values {
+    return [dict create \
+      zt_dbohm    $zt_db \
+      bw_mhz      [expr {$f3db / 1e6}] \
+      noise_pa    [expr {$in_10meg * 1e12}] \
+      rf_ac_kohm  [expr {$rf_ohm / 1e3}] \
+      buffer_gain [expr {$vout_mid / $vo_mid}] \
+      cpu_small_s [cpu_seconds $folder whole_small]]
+  }
+}
+
+# ---------------------------------------------------------------- main
+
+proc whole::main {} {
+  global root
+  set folder [setting SIGNOFF_DIR]
+  exec iverilog -g2012 -o [file join $folder cal_cosim.vvp] \
+    [file join $root rtl cal.sv] [file join $root benches cal_cosim.sv]
+
+  set figures [transient $folder]
+  set figures [dict merge $figures [small_signal $folder [dict get $figures code]]]
+  dict set figures cpu_s [expr {[dict get $figures cpu_tran_s] + [dict get $figures cpu_small_s]}]
+
+  dict for {name value} $figures {
+    puts [format "%-18s = %.6g" $name $value]
+  }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+  if {[catch whole::main message]} {
+    puts stderr "whole: $message"
+    exit 1
+  }
+}

@@ -1,0 +1,209 @@
+# ----------------------------------------------------------------------------
+# measure.test    Tests of the bench measurements
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root benches whole.tcl]
+
+proc within {value expected tolerance} {
+  return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# A table sampled every step seconds from 0 to stop, one column a command
+# prefix that is called with the time.
+proc synthetic {stop step columns} {
+  set table [dict create time {}]
+  dict for {name body} $columns {
+    dict set table $name {}
+  }
+  set count [expr {int(round($stop / $step))}]
+  for {set index 0} {$index <= $count} {incr index} {
+    set time [expr {$index * $step}]
+    dict lappend table time $time
+    dict for {name body} $columns {
+      dict lappend table $name [{*}$body $time]
+    }
+  }
+  return $table
+}
+
+# Second-order step of damping zeta and natural frequency f0 at t0
+proc second_order {base height zeta f0 t0 time} {
+  if {$time < $t0} {
+    return $base
+  }
+  set omega [expr {2 * acos(-1) * $f0}]
+  set damped [expr {$omega * sqrt(1 - $zeta**2)}]
+  set t [expr {$time - $t0}]
+  set shape [expr {1 - exp(-$zeta * $omega * $t) * (cos($damped * $t) + $zeta / sqrt(1 - $zeta**2) * sin($damped * $t))}]
+  return [expr {$base + $height * $shape}]
+}
+
+proc exponential {start final tau time} {
+  return [expr {$final + ($start - $final) * exp(-$time / $tau)}]
+}
+
+proc ramp {slope time} {
+  return [expr {$slope * $time}]
+}
+
+# ---------------------------------------------------------------- log figures
+
+test figures_read {names and values are read from a log} -body {
+  measure::figures "x = 1\nzt_db               =  8.620011e+01\nf3db = 5.0e7 at= 3" {zt_db f3db}
+} -result {zt_db 86.20011 f3db 50000000.0}
+
+test figures_missing {a missing figure fails} -body {
+  measure::figures "zt_db = 86" {zt_db f3db}
+} -returnCodes error -match glob -result {*no value for f3db*}
+
+test figures_failed {a failed measure fails} -body {
+  measure::figures "q                   =   failed" {q}
+} -returnCodes error -match glob -result {*not a number*}
+
+test figures_twice {a figure printed twice fails} -body {
+  measure::figures "q = 1\nq = 2" {q}
+} -returnCodes error -match glob -result {*2 values*}
+
+# ---------------------------------------------------------------- tables
+
+test table_read {a wrdata table is read by column} -body {
+  set table [measure::read_table [file join $cases table_good.txt]]
+  list [lmap value [measure::column $table v(b)] {expr {double($value)}}] [measure::at $table v(a) 3e-9] [measure::mean $table v(a) 0 2e-9]
+} -result {{0.0 1.0 0.0 -1.0} 4.0 2.0}
+
+test table_garbled {a value that is not a number fails} -body {
+  measure::read_table [file join $cases table_garbled.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test table_short_row {a row with a missing value fails} -body {
+  measure::read_table [file join $cases table_short_row.txt]
+} -returnCodes error -match glob -result {*2 values for 3 columns*}
+
+test table_no_header {a table without names fails} -body {
+  measure::read_table [file join $cases table_no_header.txt]
+} -returnCodes error -match glob -result {*no header*}
+
+test table_missing {a missing table fails} -body {
+  measure::read_table [file join $cases no_such_table.txt]
+} -returnCodes error -match glob -result {no table*}
+
+test outside_run {a time outside the run fails} -body {
+  measure::at [measure::read_table [file join $cases table_good.txt]] v(a) 5e-9
+} -returnCodes error -match glob -result {*outside the run*}
+
+# ---------------------------------------------------------------- waveforms
+
+test step_rising {a rising step of zeta 0.5 overshoots by 16.3 %} -body {
+  set table [synthetic 2e-6 0.5e-9 {v(out) {second_order 0.8 0.4 0.5 20e6 1e-6}}]
+  set step [measure::step $table v(out) 1e-6 2e-6]
+  list [within [dict get $step height] 0.4 1e-4] [within [dict get $step overshoot_pct] 16.30 0.05] \
+    [within [dict get $step before] 0.8 1e-6]
+} -result {1 1 1}
+
+test step_falling {a falling step gives a negative height and the same overshoot} -body {
+  set table [synthetic 2e-6 0.5e-9 {v(out) {second_order 1.2 -0.4 0.5 20e6 1e-6}}]
+  set step [measure::step $table v(out) 1e-6 2e-6]
+  list [within [dict get $step height] -0.4 1e-4] [within [dict get $step overshoot_pct] 16.30 0.05]
+} -result {1 1}
+
+test step_critical {a step of Q 0.5 has no overshoot} -body {
+  set table [synthetic 2e-6 0.5e-9 {v(out) {second_order 0.8 0.4 0.9999 20e6 1e-6}}]
+  within [dict get [measure::step $table v(out) 1e-6 2e-6] overshoot_pct] 0 0.01
+} -result 1
+
+test crossings_edges {rising and falling crossings are told apart} -body {
+  set table [synthetic 16e-9 0.1e-9 {v(ring) {second_order 0 1 0.05 100e6 1e-9}}]
+  set rises [measure::crossings $table v(ring) 0.5 rise 0 16e-9]
+  set falls [measure::crossings $table v(ring) 0.5 fall 0 16e-9]
+  list [llength $rises] [llength $falls] [expr {[lindex $rises 0] < [lindex $falls 0] && [lindex $falls 0] < [lindex $rises 1]}]
+} -result {2 1 1}
+
+test settling_exponential {an exponential settles to 5 mV in tau ln(100)} -body {
+  set table [synthetic 1e-6 0.1e-9 {v(out) {exponential 0.3 0.8 50e-9}}]
+  within [measure::settling $table v(out) 0 1e-6 5e-3] [expr {50e-9 * log(100)}] 0.2e-9
+} -result 1
+
+test mean_ramp {the mean of a ramp is its middle value} -body {
+  set table [synthetic 1e-6 1e-9 {v(r) {ramp 1e6}}]
+  within [measure::mean $table v(r) 0.2e-6 0.6e-6] 0.4 1e-9
+} -result 1
+
+test code_bits {the code is read with bit 0 first} -body {
+  set table [dict create time {0 1} a {1.8 1.8} b {0 0} c {1.8 1.8}]
+  measure::code $table {a b c} 0.5 0.9
+} -result 5
+
+test worst_both_orders {the worst is found whichever comes first} -body {
+  list [measure::worst {1 -80 2 -60} max] [measure::worst {1 -60 2 -80} max] \
+    [measure::worst {1 4.1 2 4.6} min] [measure::worst {1 4.6 2 4.1} min]
+} -result {{2 -60} {1 -60} {1 4.1} {2 4.1}}
+
+test worst_empty {nothing to pick from fails} -body {
+  measure::worst {} max
+} -returnCodes error -match glob -result {*no values*}
+
+# ---------------------------------------------------------------- calibration trials
+
+# Five trials of 260 ns from 1.2 us: inj high from 100 to 250 ns, latch
+# released 5 ns after inj, reset 10 ns before inj falls. vo steps by 0.4 V and
+# vth by 0.42 V, so the margin is 5 % and vo - vth at release is -20 mV.
+proc trial_signal {name time} {
+  set offset [expr {$time - 1.2e-6}]
+  set phase [expr {fmod($offset, 260e-9)}]
+  set number [expr {int(floor($offset / 260e-9))}]
+  set active [expr {$offset >= 0 && $number < 5}]
+  set inj [expr {$active && $phase >= 100e-9 && $phase < 250e-9}]
+  set released [expr {$active && $phase >= 105e-9 && $phase < 240e-9}]
+  set code [expr {$active ? (15 >> $number) : 31}]
+  switch -glob -- $name {
+    inj     { return [expr {$inj ? 1.8 : 0.0}] }
+    rst_cmp { return [expr {$released ? 0.0 : 1.8}] }
+    vo      { return [expr {$inj ? 1.2 : 0.8}] }
+    vth     { return [expr {$inj ? 1.22 : 0.8}] }
+    cmp     { return 0.0 }
+    sel*    { return [expr {($code >> [string index $name end]) & 1 ? 1.8 : 0.0}] }
+  }
+}
+
+test trials_known {trial codes, margin and release level are measured} -body {
+  set columns {}
+  foreach {column name} {v(inj) inj v(rst_cmp) rst_cmp v(x1.vo) vo v(x1.vth) vth v(cmp) cmp
+                         v(sel0) sel0 v(sel1) sel1 v(sel2) sel2 v(sel3) sel3 v(sel4) sel4} {
+    dict set columns $column [list trial_signal $name]
+  }
+  set table [synthetic 3.2e-6 1e-9 $columns]
+  set trials [whole::trials $table 1.8]
+  set result {}
+  dict for {number trial} $trials {
+    lappend result [dict get $trial code] [within [dict get $trial margin_pct] 5.0 0.01] \
+      [within [dict get $trial release_mv] -20 0.01] [within [dict get $trial step_mv] 400 0.01]
+  }
+  set result
+} -result {15 1 1 1 7 1 1 1 3 1 1 1 1 1 1 1 0 1 1 1}
+
+# ---------------------------------------------------------------- CPU time
+
+test cpu_read {the CPU time of the children is user plus system} -setup {
+  set folder [makeDirectory cpu]
+  file copy -force [file join $cases cpu_good.cpu] [file join $folder run.cpu]
+} -body {
+  whole::cpu_seconds $folder run
+} -cleanup {
+  removeDirectory cpu
+} -result 63.0
+
+test cpu_garbled {a times output without the children's line fails} -setup {
+  set folder [makeDirectory cpu]
+  file copy -force [file join $cases cpu_garbled.cpu] [file join $folder run.cpu]
+} -body {
+  whole::cpu_seconds $folder run
+} -cleanup {
+  removeDirectory cpu
+} -returnCodes error -match glob -result {*no CPU time*}
+
+cleanupTests
