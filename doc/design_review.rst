@@ -1,0 +1,94 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    Findings against the hilq plan and their cover
+.. ----------------------------------------------------------------------------
+
+==================
+hilq Design Review
+==================
+
+1. Findings
+===========
+
+The plan was read for faults before design work began, and the findings below
+were fixed in it. Each row gives the failing case, its severity, the fix and the
+test or run that covers it. Rows 4 and 8 belong to work after the first
+transistor circuit and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At tt with 3 pF the summing node sits I/gm below vref, so a 24/23 tap
+       lies 6.4 % above the settled step and the search lands at 6 % overshoot,
+       up to 11 % at ss_cold with the one-sided terms.
+     - high
+     - gm·Rf near 95 and a replica of 47.5 units against Rf of 46, putting the
+       tap 4.3 % above the settled step at tt.
+     - The whole bench prints, for every trial, vth less the settled vo as a
+       share of the step (trialN_margin_pct, margin_min_pct, margin_max_pct),
+       which must lie within 4.3 ± 0.5 % at each corner.
+   * - 2
+     - At ss_cold the input pair at gm/Id of 10 left its tail 0 to 0.15 V, so the
+       tail left saturation and gm fell to 1.2 to 2.1 mS.
+     - high
+     - Pair n-well tied to the pair's source, pair near weak inversion, wide lvt
+       tail working at Vsd of at least 0.12 V.
+     - The whole bench prints the pair's transconductance (pair_gm_ms) at every
+       corner; the core's operating point at ss_cold is in the datasheet.
+   * - 3
+     - Transmission gates at vo stopped conducting for vo between 0.9 and 1.1 V at
+       ss_cold, so the loop seen in a step differed from the one seen in .ac.
+     - high
+     - Gates on the summing-node side at 0.80 V with an lvt NMOS half, bottom
+       plates on vo, R·C of each group at most 50 ps.
+     - Feedback admittance of the array at code 31 at ss_cold with vo at 0.8 V
+       and 1.3 V, recorded in the datasheet.
+   * - 4
+     - At ss, −40 C, 1.71 V with the resistor low, Rf times a buffer gain of 0.90
+       gives 83.85 dBOhm.
+     - high
+     - Buffer gain of at least 0.95 at every corner and crossing,
+       (Rf − 1/gm)·Abuf centred at 20.4 kOhm.
+     - Belongs to the crossing runs that close the corners, after the first
+       transistor circuit. The buffer gain is printed by the whole bench
+       (buffer_gain) at every corner now.
+   * - 5
+     - The Q rule in its opamp form gave 175 fF at tt with 3 pF where the loop
+       needs 228 fF.
+     - medium
+     - Transconductor form of the sizing script, iterated on Cf.
+     - Sizing test transconductor_case: 227.5 fF within 1 %.
+   * - 6
+     - At ff_cold with 1 pF at code 0 the output crossed the tap before the
+       latch reset was released.
+     - medium
+     - Latch reset released half a cycle after inj rises.
+     - The whole bench prints vo − vth at each latch release (trialN_release_mv,
+       release_max_mv), which must stay below −50 mV at every corner.
+   * - 7
+     - The CI time budget left out the planted faults.
+     - medium
+     - One whole run of at most 2.5 CPU-minutes, circuit faults aimed at the
+       loop and offset benches.
+     - The whole bench prints its CPU time (cpu_s); .ci/run prints its wall
+       time.
+   * - 8
+     - A core layout with a DRC error or an open Cf unit would pass while its
+       extracted netlist is simulated.
+     - medium
+     - The drawn core gets a configuration of kind analog with DRC, LVS,
+       extraction and the stability row.
+     - Belongs to the layout work. Listed as pending until the core is drawn.
+   * - 9
+     - At ss_hot the pair's noise with its load and sinks reached 1.8 to
+       1.95 pA/rtHz.
+     - medium
+     - Pair gm raised by fix 2 and the budget redone with the reference's
+       100 Ohm.
+     - The noise row of the whole bench at every corner.

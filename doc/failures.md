@@ -1,0 +1,35 @@
+# hilq Design Failures
+
+Each failure met while the first transistor circuit was designed is listed
+below with its cause and its fix. Figures are from schematic simulations.
+
+## 1. Core amplifier
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Mirror node of the folded cascode pulled to 0.42 V at ss_cold, NMOS cascode of the reference side in triode | pfet_01v8 load with a threshold of 1.1 V at ss_cold | Load, cascode and cascode-bias diode first made lvt |
+| Output resistance of only 42 kOhm (gm·Ro about 140) | lvt load and cascode at L = 0.35 um have gm·ro of 6 to 13 | Load and cascode made standard-threshold pfet_01v8, which gives gm·Ro of at least 427 at every corner |
+| Mirror pole at 0.95 GHz | Two 80/0.35 lvt gates on the mirror node | 48/0.15 standard-threshold load, pole moved to 2.3 GHz |
+| Folding sinks 20 % above their design current | 45:1 mirror at L = 0.5 um | L = 1 um |
+| Tail current 23 % low at ss_cold | Tail at L = 0.5 um with a Vsd of 0.38 V against 0.79 V on its diode | Tail at L = 1 um and W = 480 um |
+| Cascode-bias diode too weak, load at 0.64 V Vsd | 0.42/1 lvt diode needed a Vsg of 1.3 V | 1/0.5 standard-threshold diode that tracks the cascode |
+| Switch R·C of 121 to 302 ps at ss_cold with vin at 0.85 V | 1 um NMOS half per unit with the PMOS half off | 3.5 um NMOS half per unit, 5 um for the single unit, at most 40 ps |
+
+## 2. Comparator and bias
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Fatal model error in the comparator's tail mirror | W 6 / L 2 with nf = 3 lands in a kit bin with negative Pclm | Drawn with nf = 1 |
+| PMOS reference of the bias cell in triode, 9.1 uA out at ss_cold | pfet_01v8 threshold of 1.06 to 1.17 V at L = 4 um | lvt cascodes and an lvt bias diode |
+| 5 to 6 mV of extra overdrive needed to trip the comparator | Kickback through the pair's Cgs into the 22 kOhm source of inn | Cross-coupled MIM capacitors from each input to the opposite first-stage output |
+| −4.3 mV of built-in offset at ff_cold | Inverter switching point straight after the second stage | Replica PMOS stage that trips where the second stage balances |
+
+## 3. Injector and buffer
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Buffer sink carried no current | The bias diode sat on an internal net instead of ib | Diode placed on ib |
+| Copy-to-sink ratio of 0.98 to 0.99 at vth = 1.34 V | Copy cascode in triode | Wide near-weak-inversion cascodes, mirror Vsd of about 0.23 V |
+| 36 fC into vin with a 5 ns tail at each edge | vin cascode in triode in the dump state | Wider cascode and a dump device that holds the switch node near its on level, charge now within ±1.6 fC |
+| Sink currents upset by 2 % at each vth edge | Shared PMOS cascode bias coupled to vth | NMOS cascode bias given its own diode |
+| Injector ib pin at 1.1 to 1.4 V, no headroom left for the bias cell | Stacked-diode bias on ib | Plain diode on ib and a separate 5 uA cascode-bias branch |
