@@ -22,16 +22,26 @@ proc whole::setting {name} {
 
 # ---------------------------------------------------------------- decks
 
-proc whole::deck {mode stimulus} {
+proc whole::text {name} {
   global root
-  set template [read [set channel [open [file join $root benches whole_deck.tpl]]]][close $channel]
+  set channel [open [file join $root benches $name]]
+  set text [read $channel]
+  close $channel
+  return $text
+}
+
+# An empty temperature keeps the corner's own
+proc whole::deck {mode stimulus temperature} {
+  global root
+  set line [expr {$temperature eq "" ? "* temperature of the corner" : ".temp $temperature"}]
   return [string map [list \
-    @MODE@     $mode \
-    @HEADER@   [setting SIGNOFF_HEADER] \
-    @NETLIST@  [setting SIGNOFF_NETLIST] \
-    @ROOT@     $root \
-    @CPD@      [setting SIGNOFF_CPD] \
-    @STIMULUS@ $stimulus] $template]
+    @MODE@        $mode \
+    @HEADER@      [setting SIGNOFF_HEADER] \
+    @NETLIST@     [setting SIGNOFF_NETLIST] \
+    @ROOT@        $root \
+    @TEMPERATURE@ $line \
+    @CPD@         [setting SIGNOFF_CPD] \
+    @STIMULUS@    $stimulus] [text whole_deck.tpl]]
 }
 
 proc whole::run {folder name text} {
@@ -113,19 +123,23 @@ proc whole::trials {table vdd} {
   return $result
 }
 
-proc whole::transient {folder} {
+# With a code the logic runs in manual mode and holds it; without one it
+# calibrates.
+proc whole::transient {folder name code temperature} {
   variable istep
   variable trst
   variable tstep
   variable tend
   variable rest_tolerance
-  global root
 
-  set channel [open [file join $root benches whole_tran.inc]]
-  set stimulus [read $channel]
-  close $channel
-  set log [run $folder whole_tran [deck transient $stimulus]]
-  set table [measure::read_table [file join $folder whole_tran.txt]]
+  set code_in {}
+  for {set bit 4} {$bit >= 0} {incr bit -1} {
+    lappend code_in [expr {$code ne "" && ($code >> $bit) & 1 ? "vdd" : "0"}]
+  }
+  set stimulus [string map [list @CODE_IN@ [join $code_in] @CAL_EN@ [expr {$code eq "" ? "vdd" : "0"}] \
+    @TABLE@ $name.txt] [text whole_tran.inc]]
+  run $folder $name [deck transient $stimulus $temperature]
+  set table [measure::read_table [file join $folder $name.txt]]
   set vdd [setting SIGNOFF_VDD]
   set half [expr {$vdd / 2.0}]
 
@@ -134,7 +148,6 @@ proc whole::transient {folder} {
   set step [measure::step $table v(vout) $tstep $tend]
   set core_step [measure::step $table v(x1.vo) $tstep $tend]
   set input_step [measure::step $table v(vin) $tstep $tend]
-  set trials [trials $table $vdd]
 
   set figures [dict create \
     code          [measure::code $table {v(code0) v(code1) v(code2) v(code3) v(code4)} [expr {$tstep - 50e-9}] $half] \
@@ -147,8 +160,12 @@ proc whole::transient {folder} {
     vout_rest     [dict get $step before] \
     rf_tran_kohm  [expr {([dict get $core_step height] - [dict get $input_step height]) / $istep / 1e3}] \
     pair_gm_ms    [expr {-1e3 * $istep / [dict get $input_step height]}] \
-    cpu_tran_s    [cpu_seconds $folder whole_tran]]
+    cpu_tran_s    [cpu_seconds $folder $name]]
+  if {$code ne ""} {
+    return $figures
+  }
 
+  set trials [trials $table $vdd]
   set margins {}
   set releases {}
   dict for {number trial} $trials {
@@ -166,17 +183,13 @@ proc whole::transient {folder} {
 
 # ---------------------------------------------------------------- ac and noise
 
-proc whole::small_signal {folder code} {
-  global root
+proc whole::small_signal {folder name code temperature} {
   set vdd [setting SIGNOFF_VDD]
-  set channel [open [file join $root benches whole_small.inc]]
-  set stimulus [read $channel]
-  close $channel
   set levels {}
   for {set bit 0} {$bit < 5} {incr bit} {
     lappend levels @SEL$bit@ [expr {($code >> $bit) & 1 ? $vdd : 0}]
   }
-  set log [run $folder whole_small [deck "small signal" [string map $levels $stimulus]]]
+  set log [run $folder $name [deck "small signal" [string map $levels [text whole_small.inc]] $temperature]]
   set values [measure::figures $log {zt_db rf_ohm vo_mid vout_mid f3db in_10meg}]
   dict with values {
     return [dict create \
@@ -185,20 +198,39 @@ proc whole::small_signal {folder code} {
       noise_pa    [expr {$in_10meg * 1e12}] \
       rf_ac_kohm  [expr {$rf_ohm / 1e3}] \
       buffer_gain [expr {$vout_mid / $vo_mid}] \
-      cpu_small_s [cpu_seconds $folder whole_small]]
+      cpu_small_s [cpu_seconds $folder $name]]
   }
 }
 
 # ---------------------------------------------------------------- main
 
-proc whole::main {} {
+# The drift run calibrates at the corner, then holds the code and runs the
+# step, ac and noise at the other end of the temperature range.
+proc whole::main {mode} {
   global root
   set folder [setting SIGNOFF_DIR]
   exec iverilog -g2012 -o [file join $folder cal_cosim.vvp] \
     [file join $root rtl cal.sv] [file join $root benches cal_cosim.sv]
 
-  set figures [transient $folder]
-  set figures [dict merge $figures [small_signal $folder [dict get $figures code]]]
+  set figures [transient $folder whole_tran "" ""]
+  set code [dict get $figures code]
+  switch -- $mode {
+    calibrate {
+      set figures [dict merge $figures [small_signal $folder whole_small $code ""]]
+    }
+    drift {
+      set temperature [expr {[setting SIGNOFF_TEMP] < 27 ? 85 : -40}]
+      set held [transient $folder drift_tran $code $temperature]
+      set figures [dict create code $code temperature $temperature \
+        step_kohm     [dict get $held step_kohm] \
+        overshoot_pct [dict get $held overshoot_pct] \
+        cpu_tran_s    [expr {[dict get $figures cpu_tran_s] + [dict get $held cpu_tran_s]}]]
+      set figures [dict merge $figures [small_signal $folder drift_small $code $temperature]]
+    }
+    default {
+      error "unknown mode $mode: calibrate or drift"
+    }
+  }
   dict set figures cpu_s [expr {[dict get $figures cpu_tran_s] + [dict get $figures cpu_small_s]}]
 
   dict for {name value} $figures {
@@ -207,7 +239,7 @@ proc whole::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-  if {[catch whole::main message]} {
+  if {[catch {whole::main [expr {$argc ? [lindex $argv 0] : "calibrate"}]} message]} {
     puts stderr "whole: $message"
     exit 1
   }

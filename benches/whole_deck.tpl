@@ -6,6 +6,7 @@ hilq whole circuit @MODE@
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/spice/hilq.spice"
+@TEMPERATURE@
 
 .param cpd=@CPD@ tramp=200n trst=1u tstep=3.2u tend=4u istep=20u
 

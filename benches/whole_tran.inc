@@ -17,7 +17,7 @@ rrst  rst_s rst_in 50
 .model to_logic  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p input_load=1f
 
-ain [cmp_buf 0 0 0 0 0 vdd rst_buf clk_buf]
+ain [cmp_buf @CODE_IN@ @CAL_EN@ rst_buf clk_buf]
 +   [d_cmp d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_cal_en d_rst d_clk] to_logic
 alogic [d_cmp d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_cal_en d_rst d_clk]
 +      [d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_rst_cmp d_inj d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] cal_logic
@@ -36,5 +36,5 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(x1.vo) v(x1.vth) v(vin) v(vdd) i(vsupply) v(rst_buf) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(inj) v(rst_cmp) v(cmp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 tran 0.1n 4u 0 0.2n
-wrdata whole_tran.txt v(vout) v(x1.vo) v(x1.vth) v(vin) v(vdd) i(vsupply) v(rst_buf) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(inj) v(rst_cmp) v(cmp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
+wrdata @TABLE@ v(vout) v(x1.vo) v(x1.vth) v(vin) v(vdd) i(vsupply) v(rst_buf) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(inj) v(rst_cmp) v(cmp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 .endc
