@@ -33,3 +33,11 @@ below with its cause and its fix. Figures are from schematic simulations.
 | 36 fC into vin with a 5 ns tail at each edge | vin cascode in triode in the dump state | Wider cascode and a dump device that holds the switch node near its on level, charge now within ±1.6 fC |
 | Sink currents upset by 2 % at each vth edge | Shared PMOS cascode bias coupled to vth | NMOS cascode bias given its own diode |
 | Injector ib pin at 1.1 to 1.4 V, no headroom left for the bias cell | Stacked-diode bias on ib | Plain diode on ib and a separate 5 uA cascode-bias branch |
+
+## 4. Whole circuit
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Every trial crossed and the search ended at code 31 | The injector's ib node carried about 60 pF of mirror gate (L = 20 um), so it was still charging from the 10 uA bias at the first trial and the copy into vth was starved | Degenerated mirrors of moderate area in strong inversion; ib and the PMOS mirror gate settle within 0.56 us of the supply ramp at every corner |
+| The search ended 3 to 5 codes high with no overshoot at the chosen code | vth, with about 270 fF on a 22 kOhm string, settles with a 6 ns time constant, so vo passed above it on its rising edge after the latch was released | The injector delays its vin sink by 9.5 to 16 ns behind the copy into vth, so vth leads vo |
+| The output creeps by about 1 % of the step over 100 ns after a step | The output step couples through the sink's Cgd into its gate, a node of about 3 pF held only by a 10 uA diode | Open; see the pending list |
