@@ -34,7 +34,8 @@ transistor circuit and say so.
        share of the step (trialN_margin_pct, margin_min_pct, margin_max_pct),
        which must lie within 4.3 ± 0.5 %. Open: the sign-off run of 2026-12-23
        gives 5.36 % at tt, 4.00 % at ss_cold, 5.00 to 5.03 % at ss_hot and
-       5.54 % at ff_cold, because gm·Rf is about 64 rather than 95. The case
+       5.54 % at ff_cold, because gm·Rf is about 64 rather than 95 and the
+       copy-to-sink ratio moves from 0.997 to 1.008 over the corners. The case
        stands on the pending list.
    * - 2
      - At ss_cold the input pair at gm/Id of 10 left its tail 0 to 0.15 V, so the

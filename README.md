@@ -53,29 +53,28 @@ photodiodes.
 
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Midband transimpedance | dBOhm | 84 to 88 | 86.2 / 86.2 | 87.0 / 87.0 | 87.5 / 87.5 | 84.7 / 84.7 |
-| Bandwidth (−3 dB) | MHz | ≥ 20 | 63.3 / 47.2 | 48.7 / 39.0 | 43.1 / 34.3 | 92.6 / 61.4 |
-| Step overshoot | % | ≤ 10 | 0.00 / 0.96 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 1.26 |
+| Midband transimpedance | dBOhm | 84 to 88 | 86.1 / 86.1 | 87.0 / 87.0 | 87.5 / 87.5 | 84.7 / 84.7 |
+| Bandwidth (−3 dB) | MHz | ≥ 20 | 63.2 / 47.5 | 50.2 / 40.5 | 43.8 / 35.1 | 91.8 / 61.4 |
+| Step overshoot | % | ≤ 10 | 0.00 / 1.78 | 0.00 / 0.46 | 0.00 / 0.58 | 0.56 / 2.09 |
 | Calibration time | us | ≤ 2 | 1.52 / 1.52 | 1.52 / 1.52 | 1.52 / 1.52 | 1.52 / 1.52 |
-| Input noise at 10 MHz, 3 pF | pA/rtHz | ≤ 3 (stretch 2) | 1.96 | 1.61 | 2.16 | 1.71 |
-| Output step per 20 uA | kOhm | 15.85 to 25.12 | 20.56 / 20.56 | 22.81 / 22.81 | 23.94 / 23.94 | 17.22 / 17.22 |
+| Input noise at 10 MHz, 3 pF | pA/rtHz | ≤ 3 (stretch 2) | 2.00 | 1.63 | 2.21 | 1.75 |
+| Output step per 20 uA | kOhm | 15.85 to 25.12 | 20.53 / 20.53 | 22.77 / 22.77 | 23.90 / 23.90 | 17.20 / 17.20 |
 | Start-up after the supply ramp | us | ≤ 1 | 0.35 / 0.38 | 0.39 / 0.42 | 0.38 / 0.41 | 0.33 / 0.35 |
-| Phase margin at code 0 | deg | ≥ 30 | 59.4 / 50.1 | 68.1 / 56.3 | 63.8 / 53.1 | 55.2 / 46.8 |
-| Overshoot, code held across temperature | % | ≤ 10 | 0.00 / 0.20 | 0.00 / 0.52 | 0.00 / 0.00 | 1.79 / 2.62 |
-| Bandwidth, code held across temperature | MHz | ≥ 20 | 62.4 / 49.3 | 50.5 / 37.9 | 41.4 / 34.7 | 82.8 / 52.3 |
+| Phase margin at code 0 | deg | ≥ 30 | 59.3 / 49.7 | 67.6 / 55.3 | 63.5 / 52.4 | 55.3 / 46.6 |
+| Overshoot, code held across temperature | % | ≤ 10 | 0.00 / 0.99 | 0.07 / 1.30 | 0.00 / 0.04 | 2.39 / 3.45 |
+| Bandwidth, code held across temperature | MHz | ≥ 20 | 62.8 / 50.0 | 50.9 / 38.5 | 43.3 / 36.4 | 82.1 / 52.2 |
 
 Each cell gives the 1 pF figure, then the 3 pF one. Mismatch was run at tt with 8
-fixed seeds for each photodiode: the bandwidth stays between 36.7 and 63.6 MHz and
-the overshoot at most 1.9 %. Over 30 fixed seeds at tt the comparator's offset,
+fixed seeds for each photodiode: the bandwidth stays between 37.5 and 63.5 MHz and
+the overshoot at most 2.7 %. Over 30 fixed seeds at tt the comparator's offset,
 mean ± 3 sigma, spans −5.2 to +6.1 mV (limit ±10 mV). The supply current at tt is
 1.48 mA with the injector off. One whole run at ss_hot, transient with the logic
-and then .ac and .noise, took 92 to 96 CPU-seconds (budget 150).
+and then .ac and .noise, took 85 CPU-seconds (budget 150).
 
-The output has a slow tail of about 1 % of the step that settles over some
-100 ns, and the overshoot is taken against the final level, so the small
-overshoot figures above partly reflect it. At tt with 1 pF, for example, the
-amplifier output vo itself overshoots by 1.2 % at the chosen code. The tail is
-on the pending list.
+The overshoot is taken at vout against its final level. The buffer's gain still
+settles by about 0.3 % over 50 ns after a step, so vout overshoots less than the
+amplifier output vo: at tt with 1 pF, vo overshoots by 1.2 % at the chosen code
+and vout by less than that residual. The residual is on the pending list.
 
 The calibrated codes are compared below with the codes that the sizing script
 expects from the core's own gm, Co and input capacitance (measured on the core

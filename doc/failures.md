@@ -40,4 +40,4 @@ below with its cause and its fix. Figures are from schematic simulations.
 |---|---|---|
 | Every trial crossed and the search ended at code 31 | The injector's ib node carried about 60 pF of mirror gate (L = 20 um), so it was still charging from the 10 uA bias at the first trial and the copy into vth was starved | Degenerated mirrors of moderate area in strong inversion; ib and the PMOS mirror gate settle within 0.56 us of the supply ramp at every corner |
 | The search ended 3 to 5 codes high with no overshoot at the chosen code | vth, with about 270 fF on a 22 kOhm string, settles with a 6 ns time constant, so vo passed above it on its rising edge after the latch was released | The injector delays its vin sink by 9.5 to 16 ns behind the copy into vth, so vth leads vo |
-| The output creeps by about 1 % of the step over 100 ns after a step | The output step couples through the sink's Cgd into its gate, a node of about 3 pF held only by a 10 uA diode | Open; see the pending list |
+| The output crept by about 1 % of the step over 100 ns after a step, which hid the overshoot | The output step couples through the sink's Cgd into its gate, a node of about 3 pF held only by a 10 uA diode | Sink and diode at L = 0.7 um instead of 1 um, about half the gate capacitance. On the buffer alone the tail 25 ns after a 0.42 V input step is under 0.06 %; in the whole circuit vout still settles by about 0.3 % of the step over 50 ns, and the gain at rest is at least 0.954 |
