@@ -11,6 +11,14 @@ namespace eval whole {
   variable tstep   3.2e-6
   variable tend    4e-6
   variable rest_tolerance 5e-3
+
+  # core devices whose noise the bench reports
+  variable noise_groups {
+    pair  {^onoise\.m\.x1\.xcore\.xm_pair_(in|ref)\.m[^.]*$}
+    sinks {^onoise\.m\.x1\.xcore\.xm_sink_(in|ref)\.m[^.]*$}
+    load  {^onoise\.m\.x1\.xcore\.xm_(load|pcas)_(in|ref)\.m[^.]*$}
+    rf    {^onoise_r\.x1\.xcore\.xr_f[0-9]+\.(rbody|rhead)$}
+  }
 }
 
 proc whole::setting {name} {
@@ -183,6 +191,44 @@ proc whole::transient {folder name code temperature} {
 
 # ---------------------------------------------------------------- ac and noise
 
+# Input-referred noise of groups of devices from the output noise of each
+# device that .noise prints, each scaled by the total's input-to-output ratio
+proc whole::noise_groups {log groups} {
+  set values {}
+  foreach line [split $log \n] {
+    if {[regexp {^\s*(onoise\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+      dict set values [string tolower $name] $value
+    }
+  }
+  set input [dict get [measure::figures $log {in_10meg}] in_10meg]
+  if {![dict exists $values onoise_spectrum]} {
+    error "the log has no total output noise"
+  }
+  set output [dict get $values onoise_spectrum]
+  if {![string is double -strict $output] || $output <= 0} {
+    error "the total output noise is '$output'"
+  }
+  set result {}
+  dict for {group pattern} $groups {
+    set power 0.0
+    set count 0
+    dict for {name value} $values {
+      if {[regexp -- $pattern $name]} {
+        if {![string is double -strict $value]} {
+          error "noise of $name is '$value', not a number"
+        }
+        set power [expr {$power + $value ** 2}]
+        incr count
+      }
+    }
+    if {!$count} {
+      error "no device of the group $group is in the noise output"
+    }
+    dict set result $group [expr {sqrt($power) * $input / $output}]
+  }
+  return $result
+}
+
 proc whole::small_signal {folder name code temperature} {
   set vdd [setting SIGNOFF_VDD]
   set levels {}
@@ -190,16 +236,21 @@ proc whole::small_signal {folder name code temperature} {
     lappend levels @SEL$bit@ [expr {($code >> $bit) & 1 ? $vdd : 0}]
   }
   set log [run $folder $name [deck "small signal" [string map $levels [text whole_small.inc]] $temperature]]
-  set values [measure::figures $log {zt_db rf_ohm vo_mid vout_mid f3db in_10meg}]
-  dict with values {
-    return [dict create \
+  set values [measure::figures $log {zt_db rf_ohm vo_mid vout_mid f3db in_10meg tail_vsd}]
+  set figures [dict with values {
+    dict create \
       zt_dbohm    $zt_db \
       bw_mhz      [expr {$f3db / 1e6}] \
       noise_pa    [expr {$in_10meg * 1e12}] \
       rf_ac_kohm  [expr {$rf_ohm / 1e3}] \
       buffer_gain [expr {$vout_mid / $vo_mid}] \
-      cpu_small_s [cpu_seconds $folder $name]]
+      tail_vsd    $tail_vsd \
+      cpu_small_s [cpu_seconds $folder $name]
+  }]
+  dict for {group noise} [noise_groups $log $::whole::noise_groups] {
+    dict set figures noise_${group}_pa [expr {$noise * 1e12}]
   }
+  return $figures
 }
 
 # ---------------------------------------------------------------- main

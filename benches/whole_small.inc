@@ -19,7 +19,8 @@ vrst_cmp rst_cmp_in 0 {vdd}
 .control
 set num_threads=1
 op
-print v(x1.vo) v(vin) v(vout)
+let tail_vsd = v(vdd) - v(x1.xcore.tail)
+print tail_vsd
 ac dec 40 1e3 1e10
 meas ac zt_db    find vdb(vout) at=1e5
 let feedback = mag(v(x1.vo) - v(vin))
@@ -31,5 +32,5 @@ meas ac f3db when vdb(vout)=$&zt_limit fall=1
 noise v(vout) ipd lin 1 1e7 1e7 1
 setplot noise1
 let in_10meg = inoise_spectrum
-print in_10meg
+print all
 .endc

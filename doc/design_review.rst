@@ -43,8 +43,10 @@ transistor circuit and say so.
      - high
      - Pair n-well tied to the pair's source, pair near weak inversion, wide lvt
        tail working at Vsd of at least 0.12 V.
-     - The whole bench prints the pair's transconductance (pair_gm_ms) at every
-       corner; the core's operating point at ss_cold is in the datasheet.
+     - The whole bench prints the tail's Vsd (tail_vsd) and the pair's
+       transconductance seen from the summing node (pair_gm_ms) at every
+       corner. The core alone at ss_cold, run while it was designed, gave a
+       tail Vsd of 0.34 V and a pair gm of 4.48 mS.
    * - 3
      - Transmission gates at vo stopped conducting for vo between 0.9 and 1.1 V at
        ss_cold, so the loop seen in a step differed from the one seen in .ac.
@@ -99,7 +101,10 @@ transistor circuit and say so.
      - medium
      - Pair gm raised by fix 2 and the budget redone with the reference's
        100 Ohm.
-     - The noise row of the whole bench at every corner.
+     - The noise row of the whole bench at every corner, with the input-referred
+       contributions of the pair, the sinks, the load and Rf printed at each
+       (noise_pair_pa, noise_sinks_pa, noise_load_pa, noise_rf_pa). At ss_hot
+       with 3 pF the sinks give 1.48 of the 2.21 pA/rtHz.
 
 2. Cases from a second reading of the plan
 ==========================================

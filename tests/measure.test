@@ -186,6 +186,33 @@ test trials_known {trial codes, margin and release level are measured} -body {
   set result
 } -result {15 1 1 1 7 1 1 1 3 1 1 1 1 1 1 1 0 1 1 1}
 
+# ---------------------------------------------------------------- noise contributions
+
+proc noise_log {} {
+  set channel [open [file join $::cases noise_log.txt]]
+  set text [read $channel]
+  close $channel
+  return $text
+}
+
+test noise_groups_known {device totals add as powers, scaled to the input} -body {
+  set groups [whole::noise_groups [noise_log] [dict remove $whole::noise_groups load]]
+  list [within [dict get $groups pair] 2.5e-13 1e-16] [within [dict get $groups sinks] 4e-13 1e-16] \
+    [within [dict get $groups rf] 5e-13 1e-16]
+} -result {1 1 1}
+
+test noise_groups_empty {a group with no device in the log fails} -body {
+  whole::noise_groups [noise_log] $whole::noise_groups
+} -returnCodes error -match glob -result {*group load*}
+
+test noise_groups_garbled {a noise value that is not a number fails} -body {
+  whole::noise_groups [string map {3.0e-9 3.0x-9} [noise_log]] [dict remove $whole::noise_groups load]
+} -returnCodes error -match glob -result {*not a number*}
+
+test noise_groups_no_total {a log without the total output noise fails} -body {
+  whole::noise_groups [string map {onoise_spectrum other} [noise_log]] [dict remove $whole::noise_groups load]
+} -returnCodes error -match glob -result {*no total output noise*}
+
 # ---------------------------------------------------------------- CPU time
 
 test cpu_read {the CPU time of the children is user plus system} -setup {

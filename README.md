@@ -69,7 +69,19 @@ fixed seeds for each photodiode: the bandwidth stays between 37.5 and 63.5 MHz a
 the overshoot at most 2.7 %. Over 30 fixed seeds at tt the comparator's offset,
 mean ± 3 sigma, spans −5.2 to +6.1 mV (limit ±10 mV). The supply current at tt is
 1.48 mA with the injector off. One whole run at ss_hot, transient with the logic
-and then .ac and .noise, took 85 CPU-seconds (budget 150).
+and then .ac and .noise, took 85 CPU-seconds in the sign-off run and 91 to 94 in
+`signoff sim signoff/hilq.toml whole --corner ss_hot` (budget 150).
+
+The noise at ss_hot with 3 pF (2.21 pA/rtHz in that `signoff sim` run) splits as
+below, each term referred to the input. The folding sinks dominate, so they are
+where the stretch goal of 2 pA/rtHz will be won. The tail's Vsd is 0.55 V there.
+
+| Source | pA/rtHz |
+|---|---|
+| Folding sinks | 1.48 |
+| Rf | 0.90 |
+| Input pair | 0.71 |
+| PMOS load and cascode | 0.60 |
 
 The overshoot is taken at vout against its final level. The buffer's gain still
 settles by about 0.3 % over 50 ns after a step, so vout overshoots less than the
