@@ -17,20 +17,21 @@ feedback capacitance is 150 fF plus 31 binary-weighted 14 fF MIM units, switched
 on the summing-node side by transmission gates with an lvt NMOS half.
 
 ```
-             iref  vref                                   1 pF
-              |     |      +--------------------------+     |
-           +------+ |      | core                     | vo  |  +--------+
-           | bias |-+----->|  folded cascode, Rf 46 u |--+--|->| buffer |--> vout
-           +------+        |  Cf 150 fF + 31 x 14 fF  |  |     +--------+
-              |            |  replica 47.5 u to vref  |  |
- photodiode   |            +--------------------------+  |  +------------+
-  vin --------+---------------^ vin            vth |     +->| comparator |--> cmp
-   ^                                              +-------->| SR latch   |<-- rst_cmp
-   |          +----------+                        |         +------------+
-   +----------| injector |------------------------+
-     20 uA    +----------+  20 uA copy into vth
-                   ^ inj
-   cal (rtl/cal.sv): clk rst_n cal_en code_in  ->  sel[4:0] inj rst_cmp done code
+                                 vref
+                                  |
+  iref --> +----------+    +------+-----------------------+            +--------+
+           |   bias   |===>| core                         |--- vo --+->| buffer |--> vout, 1 pF
+           +----------+    |  folded cascode, Rf 46 units |         |  +--------+
+                           |  Cf 150 fF + 31 x 14 fF      |         |
+  vin (photodiode) ------->|  replica 47.5 units to vref  |-- vth -+|
+     ^                     +------------------------------+        ||
+     |                                                             vv
+     |  20 uA sink   +----------+   20 uA copy into vth       +------------+
+     +---------------| injector |---------------------------->| comparator |--> cmp
+                     +----------+                  rst_cmp -->| SR latch   |
+                          ^ inj                               +------------+
+
+  cal (rtl/cal.sv): clk rst_n cal_en code_in[4:0] cmp  ->  sel[4:0] inj rst_cmp done code[4:0]
 ```
 
 After reset release the calibration logic runs five trials from code 31 down,
