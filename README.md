@@ -90,8 +90,9 @@ amplifier output vo: at tt with 1 pF, vo overshoots by 1.2 % at the chosen code
 and vout by less than that residual. The residual is on the pending list.
 
 The calibrated codes are compared below with the codes that the sizing script
-expects from the core's own gm, Co and input capacitance (measured on the core
-alone at each corner, with 0.1 pF of pad). The script's two-node loop ignores the
+expects from the core's own gm, Co and input capacitance, with 0.1 pF of pad.
+Those three were measured on the core alone at each corner while it was
+designed, in decks that are not kept in the project. The script's two-node loop ignores the
 core's second pole and the switch resistance, so the simulated search lands
 higher, which the upper codes are there for.
 
