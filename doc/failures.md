@@ -1,7 +1,8 @@
 # hilq Design Failures
 
 Each failure met while the first transistor circuit was designed is listed
-below with its cause and its fix. Figures are from schematic simulations.
+below with its cause and its fix. Figures are from schematic simulations, of the
+block alone in sections 1 to 3 and of the whole circuit in section 4.
 
 ## 1. Core amplifier
 
