@@ -8,7 +8,7 @@ BUILD    := build
 CELLS    := bias core injector comparator buffer
 NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice)
 
-.PHONY: all netlists test whole signoff clean
+.PHONY: all netlists test whole signoff crossings clean
 
 all: netlists
 
@@ -33,6 +33,16 @@ whole: netlists
 
 signoff: netlists
 	signoff run signoff/hilq.toml
+
+# ---------------------------------------------------------------- crossings
+# Block benches at the corners and the crossings of the specification's
+# ranges, outside CI. A failed row still writes the report.
+CROSSINGS := $(BUILD)/signoff/crossings/spec
+
+crossings: netlists
+	signoff run benches/crossings.toml > $(BUILD)/crossings.log 2>&1 || true
+	tclsh scripts/crossings.tcl benches/crossings.toml $(CROSSINGS)/values.csv \
+	  $(CROSSINGS)/table.md $(BUILD)/crossings.log doc/crossings.md
 
 clean:
 	rm -rf $(BUILD)

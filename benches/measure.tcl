@@ -148,16 +148,31 @@ proc measure::mean {table name from to} {
   return [expr {$area / ($to - $from)}]
 }
 
-proc measure::extreme {table name from to kind} {
+# Time and value of the largest (max) or smallest (min) sample in a window,
+# the window's ends included. The first of equal samples is taken.
+proc measure::peak {table name from to kind} {
   set times [column $table time]
   set values [column $table $name]
+  set best_time $from
   set best [at $table $name $from]
   set first [expr {[index_at $times $from] + 1}]
   set last [index_at $times $to]
-  foreach value [lrange $values $first $last] {
-    set best [expr {$kind eq "max" ? max($best, $value) : min($best, $value)}]
+  for {set index $first} {$index <= $last} {incr index} {
+    set value [lindex $values $index]
+    if {$kind eq "max" ? $value > $best : $value < $best} {
+      set best $value
+      set best_time [lindex $times $index]
+    }
   }
-  return [expr {$kind eq "max" ? max($best, [at $table $name $to]) : min($best, [at $table $name $to])}]
+  set end_value [at $table $name $to]
+  if {$kind eq "max" ? $end_value > $best : $end_value < $best} {
+    return [list $to $end_value]
+  }
+  return [list $best_time $best]
+}
+
+proc measure::extreme {table name from to kind} {
+  return [lindex [peak $table $name $from $to $kind] 1]
 }
 
 # Times at which a column crosses a level in one direction (rise or fall)

@@ -2,15 +2,18 @@
 # whole.tcl    Whole-circuit bench: calibration, step, ac and noise
 # ----------------------------------------------------------------------------
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches measure.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval whole {
+  # Reset is released at the end of the supply ramp, the hardest case for
+  # the bias, so every corner runs it.
+  variable tramp   200e-9
+  variable trst    200e-9
+  variable tstep   2.4e-6
+  variable tend    3.2e-6
   variable istep   20e-6
-  variable trst    1e-6
-  variable tstep   3.2e-6
-  variable tend    4e-6
   variable rest_tolerance 5e-3
+  variable tail_delay 50e-9
 
   # core devices whose noise the bench reports
   variable noise_groups {
@@ -21,69 +24,27 @@ namespace eval whole {
   }
 }
 
-proc whole::setting {name} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "$name is not set: run this bench through signoff"
-  }
-  return $::env($name)
-}
-
 # ---------------------------------------------------------------- decks
-
-proc whole::text {name} {
-  global root
-  set channel [open [file join $root benches $name]]
-  set text [read $channel]
-  close $channel
-  return $text
-}
 
 # An empty temperature keeps the corner's own
 proc whole::deck {mode stimulus temperature} {
   global root
+  variable tramp
+  variable trst
+  variable tstep
+  variable tend
+  variable istep
   set line [expr {$temperature eq "" ? "* temperature of the corner" : ".temp $temperature"}]
+  set timing [format ".param tramp=%g trst=%g tstep=%g tend=%g istep=%g" $tramp $trst $tstep $tend $istep]
   return [string map [list \
     @MODE@        $mode \
-    @HEADER@      [setting SIGNOFF_HEADER] \
-    @NETLIST@     [setting SIGNOFF_NETLIST] \
+    @HEADER@      [bench::setting SIGNOFF_HEADER] \
+    @NETLIST@     [bench::setting SIGNOFF_NETLIST] \
     @ROOT@        $root \
     @TEMPERATURE@ $line \
-    @CPD@         [setting SIGNOFF_CPD] \
-    @STIMULUS@    $stimulus] [text whole_deck.tpl]]
-}
-
-proc whole::run {folder name text} {
-  set deck [file join $folder $name.sp]
-  set log [file join $folder $name.log]
-  set channel [open $deck w]
-  puts $channel $text
-  close $channel
-  # The shell's times builtin gives the CPU time of the ngspice run.
-  set script "cd '$folder' && ngspice -b '$name.sp' >'$name.log' 2>&1; status=\$?; times >'$name.cpu'; exit \$status"
-  set status [catch {exec -ignorestderr sh -c $script} message]
-  set channel [open $log]
-  set output [read $channel]
-  close $channel
-  if {$status} {
-    error "ngspice failed on $deck: $message (see $log)"
-  }
-  foreach line [split $output \n] {
-    if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|no such vector|failed!} $line]} {
-      error "ngspice reported '[string trim $line]' in $log"
-    }
-  }
-  return $output
-}
-
-# User and system time of the children, the second line of the shell's times
-proc whole::cpu_seconds {folder name} {
-  set channel [open [file join $folder $name.cpu]]
-  set lines [split [string trim [read $channel]] \n]
-  close $channel
-  if {[llength $lines] != 2 || ![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} [lindex $lines 1] -> um us sm ss]} {
-    error "no CPU time in $name.cpu"
-  }
-  return [expr {60 * $um + $us + 60 * $sm + $ss}]
+    @TIMING@      $timing \
+    @CPD@         [bench::setting SIGNOFF_CPD] \
+    @STIMULUS@    $stimulus] [bench::text whole_deck.tpl]]
 }
 
 # ---------------------------------------------------------------- transient
@@ -97,7 +58,17 @@ proc whole::first_after {times time} {
   return ""
 }
 
-proc whole::trials {table vdd} {
+# Change of a column's mean from one window to another
+proc whole::change {table name before after} {
+  return [expr {[measure::mean $table $name {*}$after] - [measure::mean $table $name {*}$before]}]
+}
+
+# Each trial from inj rising to the latch reset: the settled step of vo, the
+# tap less vo when settled and at vo's peak, vo's overshoot, how far vth still
+# lags its settled level at vo's peak, and the copy current into the replica
+# string (the change of the reference source's current) over the sink current
+# (the change across Rf, of resistance rf).
+proc whole::trials {table vdd rf} {
   variable tstep
   set half [expr {$vdd / 2.0}]
   set rises [measure::crossings $table v(inj) $half rise 0 $tstep]
@@ -115,40 +86,64 @@ proc whole::trials {table vdd} {
     if {$release eq "" || $reset eq ""} {
       error "trial $number has no latch release or no latch reset"
     }
+    set idle [list [expr {$rise - 20e-9}] [expr {$rise - 1e-9}]]
+    set settled_window [list [expr {$reset - 40e-9}] $reset]
+
     set code [measure::code $table {v(sel0) v(sel1) v(sel2) v(sel3) v(sel4)} $rise $half]
-    set before [measure::mean $table v(x1.vo) [expr {$rise - 20e-9}] [expr {$rise - 1e-9}]]
-    set settled [measure::mean $table v(x1.vo) [expr {$reset - 40e-9}] $reset]
-    set threshold [measure::mean $table v(x1.vth) [expr {$reset - 40e-9}] $reset]
-    set step [expr {$settled - $before}]
+    set step [change $table v(x1.vo) $idle $settled_window]
+    set settled [measure::mean $table v(x1.vo) {*}$settled_window]
+    set threshold [measure::mean $table v(x1.vth) {*}$settled_window]
+    lassign [measure::peak $table v(x1.vo) $rise $reset max] peak_time peak
+    set tap_at_peak [measure::at $table v(x1.vth) $peak_time]
+    set sink [expr {($step - [change $table v(vin) $idle $settled_window]) / $rf}]
+    set copy [change $table i(vref_source) $idle $settled_window]
     set crossed [expr {[measure::extreme $table v(cmp) $release $reset max] > $half}]
     dict set result $number [dict create \
-      code       $code \
-      step_mv    [expr {1e3 * $step}] \
-      margin_pct [expr {100.0 * ($threshold - $settled) / $step}] \
-      release_mv [expr {1e3 * ([measure::at $table v(x1.vo) $release] - [measure::at $table v(x1.vth) $release])}] \
-      crossed    $crossed]
+      code            $code \
+      step_mv         [expr {1e3 * $step}] \
+      margin_pct      [expr {100.0 * ($threshold - $settled) / $step}] \
+      peak_margin_pct [expr {100.0 * ($tap_at_peak - $peak) / $step}] \
+      overshoot_pct   [expr {100.0 * ($peak - $settled) / $step}] \
+      vth_lag_pct     [expr {100.0 * ($threshold - $tap_at_peak) / $step}] \
+      ratio           [expr {$copy / $sink}] \
+      release_mv      [expr {1e3 * ([measure::at $table v(x1.vo) $release] - [measure::at $table v(x1.vth) $release])}] \
+      crossed         $crossed]
   }
   return $result
+}
+
+# The last trial run at the code that the search kept
+proc whole::chosen_trial {trials code} {
+  set chosen ""
+  dict for {number trial} $trials {
+    if {[dict get $trial code] == $code} {
+      set chosen $number
+    }
+  }
+  if {$chosen eq ""} {
+    error "no trial ran at the chosen code $code"
+  }
+  return [dict get $trials $chosen]
 }
 
 # With a code the logic runs in manual mode and holds it; without one it
 # calibrates.
 proc whole::transient {folder name code temperature} {
   variable istep
-  variable trst
   variable tstep
   variable tend
   variable rest_tolerance
+  variable tail_delay
 
   set code_in {}
   for {set bit 4} {$bit >= 0} {incr bit -1} {
     lappend code_in [expr {$code ne "" && ($code >> $bit) & 1 ? "vdd" : "0"}]
   }
   set stimulus [string map [list @CODE_IN@ [join $code_in] @CAL_EN@ [expr {$code eq "" ? "vdd" : "0"}] \
-    @TABLE@ $name.txt] [text whole_tran.inc]]
-  run $folder $name [deck transient $stimulus $temperature]
+    @TABLE@ $name.txt @TEND@ $tend] [bench::text whole_tran.inc]]
+  bench::run $folder $name [deck transient $stimulus $temperature]
   set table [measure::read_table [file join $folder $name.txt]]
-  set vdd [setting SIGNOFF_VDD]
+  set vdd [bench::setting SIGNOFF_VDD]
   set half [expr {$vdd / 2.0}]
 
   set released [measure::first_crossing $table v(rst_buf) $half rise 0 $tstep]
@@ -156,36 +151,54 @@ proc whole::transient {folder name code temperature} {
   set step [measure::step $table v(vout) $tstep $tend]
   set core_step [measure::step $table v(x1.vo) $tstep $tend]
   set input_step [measure::step $table v(vin) $tstep $tend]
+  set rf [expr {([dict get $core_step height] - [dict get $input_step height]) / $istep}]
+  set tail_time [expr {$tstep + $tail_delay}]
+
+  # The amplifier must be at rest before the first trial, or by the step
+  # when there is none.
+  set first_trial [lindex [measure::crossings $table v(inj) $half rise 0 $tstep] 0]
+  set rest_end [expr {$first_trial eq "" ? $tstep : $first_trial}]
 
   set figures [dict create \
-    code          [measure::code $table {v(code0) v(code1) v(code2) v(code3) v(code4)} [expr {$tstep - 50e-9}] $half] \
-    t_cal_us      [expr {1e6 * ($done - $released)}] \
-    step_kohm     [expr {[dict get $step height] / $istep / 1e3}] \
-    overshoot_pct [dict get $step overshoot_pct] \
-    startup_us    [expr {1e6 * [measure::settling $table v(x1.vo) 0 $trst $rest_tolerance]}] \
-    idd_ma        [expr {-1e3 * [measure::mean $table i(vsupply) [expr {$tstep - 300e-9}] [expr {$tstep - 50e-9}]]}] \
-    vo_rest       [dict get $core_step before] \
-    vout_rest     [dict get $step before] \
-    rf_tran_kohm  [expr {([dict get $core_step height] - [dict get $input_step height]) / $istep / 1e3}] \
-    pair_gm_ms    [expr {-1e3 * $istep / [dict get $input_step height]}] \
-    cpu_tran_s    [cpu_seconds $folder $name]]
+    code             [measure::code $table {v(code0) v(code1) v(code2) v(code3) v(code4)} [expr {$tstep - 50e-9}] $half] \
+    t_cal_us         [expr {1e6 * ($done - $released)}] \
+    step_kohm        [expr {[dict get $step height] / $istep / 1e3}] \
+    overshoot_pct    [dict get $step overshoot_pct] \
+    overshoot_vo_pct [dict get $core_step overshoot_pct] \
+    vout_tail_pct    [expr {100.0 * ([dict get $step settled] - [measure::at $table v(vout) $tail_time]) / [dict get $step height]}] \
+    vo_tail_pct      [expr {100.0 * ([dict get $core_step settled] - [measure::at $table v(x1.vo) $tail_time]) / [dict get $core_step height]}] \
+    startup_us       [expr {1e6 * [measure::settling $table v(x1.vo) 0 $rest_end $rest_tolerance]}] \
+    idd_ma           [expr {-1e3 * [measure::mean $table i(vsupply) [expr {$tstep - 300e-9}] [expr {$tstep - 50e-9}]]}] \
+    vo_rest          [dict get $core_step before] \
+    vout_rest        [dict get $step before] \
+    rf_tran_kohm     [expr {$rf / 1e3}] \
+    pair_gm_ms       [expr {-1e3 * $istep / [dict get $input_step height]}] \
+    cpu_tran_s       [bench::cpu_seconds $folder $name]]
   if {$code ne ""} {
     return $figures
   }
 
-  set trials [trials $table $vdd]
-  set margins {}
-  set releases {}
+  set trials [trials $table $vdd $rf]
+  set series {}
   dict for {number trial} $trials {
-    dict for {name value} $trial {
-      dict set figures trial${number}_$name $value
+    dict for {key value} $trial {
+      dict set figures trial${number}_$key $value
+      dict set series $key $number $value
     }
-    dict set margins $number [dict get $trial margin_pct]
-    dict set releases $number [dict get $trial release_mv]
   }
-  dict set figures margin_min_pct [lindex [measure::worst $margins min] 1]
-  dict set figures margin_max_pct [lindex [measure::worst $margins max] 1]
-  dict set figures release_max_mv [lindex [measure::worst $releases max] 1]
+  foreach {label key direction} {
+    margin_min_pct   margin_pct  min
+    margin_max_pct   margin_pct  max
+    release_max_mv   release_mv  max
+    vth_lag_max_pct  vth_lag_pct max
+    ratio_min        ratio       min
+    ratio_max        ratio       max
+  } {
+    dict set figures $label [lindex [measure::worst [dict get $series $key] $direction] 1]
+  }
+  set chosen [chosen_trial $trials [dict get $figures code]]
+  dict set figures trial_overshoot_pct [dict get $chosen overshoot_pct]
+  dict set figures overshoot_agreement_pct [expr {[dict get $chosen overshoot_pct] - [dict get $figures overshoot_vo_pct]}]
   return $figures
 }
 
@@ -230,12 +243,12 @@ proc whole::noise_groups {log groups} {
 }
 
 proc whole::small_signal {folder name code temperature} {
-  set vdd [setting SIGNOFF_VDD]
+  set vdd [bench::setting SIGNOFF_VDD]
   set levels {}
   for {set bit 0} {$bit < 5} {incr bit} {
     lappend levels @SEL$bit@ [expr {($code >> $bit) & 1 ? $vdd : 0}]
   }
-  set log [run $folder $name [deck "small signal" [string map $levels [text whole_small.inc]] $temperature]]
+  set log [bench::run $folder $name [deck "small signal" [string map $levels [bench::text whole_small.inc]] $temperature]]
   set values [measure::figures $log {zt_db rf_ohm vo_mid vout_mid f3db in_10meg tail_vsd}]
   set figures [dict with values {
     dict create \
@@ -245,7 +258,7 @@ proc whole::small_signal {folder name code temperature} {
       rf_ac_kohm  [expr {$rf_ohm / 1e3}] \
       buffer_gain [expr {$vout_mid / $vo_mid}] \
       tail_vsd    $tail_vsd \
-      cpu_small_s [cpu_seconds $folder $name]
+      cpu_small_s [bench::cpu_seconds $folder $name]
   }]
   dict for {group noise} [noise_groups $log $::whole::noise_groups] {
     dict set figures noise_${group}_pa [expr {$noise * 1e12}]
@@ -259,7 +272,7 @@ proc whole::small_signal {folder name code temperature} {
 # step, ac and noise at the other end of the temperature range.
 proc whole::main {mode} {
   global root
-  set folder [setting SIGNOFF_DIR]
+  set folder [bench::setting SIGNOFF_DIR]
   exec iverilog -g2012 -o [file join $folder cal_cosim.vvp] \
     [file join $root rtl cal.sv] [file join $root benches cal_cosim.sv]
 
@@ -270,7 +283,7 @@ proc whole::main {mode} {
       set figures [dict merge $figures [small_signal $folder whole_small $code ""]]
     }
     drift {
-      set temperature [expr {[setting SIGNOFF_TEMP] < 27 ? 85 : -40}]
+      set temperature [expr {[bench::setting SIGNOFF_TEMP] < 27 ? 85 : -40}]
       set held [transient $folder drift_tran $code $temperature]
       set figures [dict create code $code temperature $temperature \
         step_kohm     [dict get $held step_kohm] \
@@ -284,9 +297,7 @@ proc whole::main {mode} {
   }
   dict set figures cpu_s [expr {[dict get $figures cpu_tran_s] + [dict get $figures cpu_small_s]}]
 
-  dict for {name value} $figures {
-    puts [format "%-18s = %.6g" $name $value]
-  }
+  bench::report $figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

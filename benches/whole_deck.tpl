@@ -8,7 +8,8 @@ hilq whole circuit @MODE@
 .include "@ROOT@/spice/hilq.spice"
 @TEMPERATURE@
 
-.param cpd=@CPD@ tramp=200n trst=1u tstep=3.2u tend=4u istep=20u
+.param cpd=@CPD@
+@TIMING@
 
 * ---------------------------------------------------------------- circuit
 * Kept in one order for every mode, so a mismatch seed draws the same

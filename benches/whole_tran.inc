@@ -34,7 +34,7 @@ cload_code4 code4 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(x1.vo) v(x1.vth) v(vin) v(vdd) i(vsupply) v(rst_buf) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(inj) v(rst_cmp) v(cmp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
-tran 0.1n 4u 0 0.2n
-wrdata @TABLE@ v(vout) v(x1.vo) v(x1.vth) v(vin) v(vdd) i(vsupply) v(rst_buf) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(inj) v(rst_cmp) v(cmp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
+save v(vout) v(x1.vo) v(x1.vth) v(vin) v(vdd) i(vsupply) i(vref_source) v(rst_buf) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(inj) v(rst_cmp) v(cmp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
+tran 0.1n @TEND@ 0 0.2n
+wrdata @TABLE@ v(vout) v(x1.vo) v(x1.vth) v(vin) v(vdd) i(vsupply) i(vref_source) v(rst_buf) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(inj) v(rst_cmp) v(cmp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 .endc

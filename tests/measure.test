@@ -123,6 +123,19 @@ test crossings_edges {rising and falling crossings are told apart} -body {
   list [llength $rises] [llength $falls] [expr {[lindex $rises 0] < [lindex $falls 0] && [lindex $falls 0] < [lindex $rises 1]}]
 } -result {2 1 1}
 
+test peak_both_orders {the largest and smallest samples are found wherever they lie} -body {
+  set early [dict create time {0 1 2 3} v(a) {0 5 2 -1}]
+  set late [dict create time {0 1 2 3} v(a) {0 -1 2 5}]
+  list [measure::peak $early v(a) 0 3 max] [measure::peak $late v(a) 0 3 max] \
+    [measure::peak $early v(a) 0 3 min] [measure::peak $late v(a) 0.5 2.5 min]
+} -result {{1 5} {3 5} {3 -1} {1 -1}}
+
+test peak_second_order {the peak of a step of zeta 0.5 lies at pi over the damped frequency} -body {
+  set table [synthetic 2e-6 0.1e-9 {v(out) {second_order 0.8 0.4 0.5 20e6 1e-6}}]
+  lassign [measure::peak $table v(out) 1e-6 2e-6 max] time value
+  list [within $time [expr {1e-6 + 28.87e-9}] 0.2e-9] [within $value [expr {0.8 + 0.4 * 1.163}] 1e-4]
+} -result {1 1}
+
 test settling_exponential {an exponential settles to 5 mV in tau ln(100)} -body {
   set table [synthetic 1e-6 0.1e-9 {v(out) {exponential 0.3 0.8 50e-9}}]
   within [measure::settling $table v(out) 0 1e-6 5e-3] [expr {50e-9 * log(100)}] 0.2e-9
@@ -149,42 +162,70 @@ test worst_empty {nothing to pick from fails} -body {
 
 # ---------------------------------------------------------------- calibration trials
 
-# Five trials of 260 ns from 1.2 us: inj high from 100 to 250 ns, latch
-# released 5 ns after inj, reset 10 ns before inj falls. vo steps by 0.4 V and
-# vth by 0.42 V, so the margin is 5 % and vo - vth at release is -20 mV.
+# Five trials of 260 ns from 0.3 us: inj high from 100 to 250 ns, latch
+# released 5 ns after inj, reset 10 ns before inj falls. In each trial vo
+# steps by 0.4 V with zeta 0.5 at 50 MHz, vin falls by 4 mV, vth rises by
+# 0.42 V with a 4 ns time constant, and the reference source takes 19.8 uA
+# of copy current, against 20 uA through an Rf of 20.2 kOhm.
 proc trial_signal {name time} {
-  set offset [expr {$time - 1.2e-6}]
+  set offset [expr {$time - 0.3e-6}]
   set phase [expr {fmod($offset, 260e-9)}]
   set number [expr {int(floor($offset / 260e-9))}]
   set active [expr {$offset >= 0 && $number < 5}]
   set inj [expr {$active && $phase >= 100e-9 && $phase < 250e-9}]
   set released [expr {$active && $phase >= 105e-9 && $phase < 240e-9}]
   set code [expr {$active ? (15 >> $number) : 31}]
+  set since [expr {$phase - 100e-9}]
   switch -glob -- $name {
     inj     { return [expr {$inj ? 1.8 : 0.0}] }
     rst_cmp { return [expr {$released ? 0.0 : 1.8}] }
-    vo      { return [expr {$inj ? 1.2 : 0.8}] }
-    vth     { return [expr {$inj ? 1.22 : 0.8}] }
+    vo      { return [expr {$inj ? [second_order 0.8 0.4 0.5 50e6 0 $since] : 0.8}] }
+    vin     { return [expr {$inj ? 0.796 : 0.8}] }
+    vth     { return [expr {$inj ? 0.8 + 0.42 * (1 - exp(-$since / 4e-9)) : 0.8}] }
+    iref    { return [expr {$inj ? 19.8e-6 : 0.0}] }
     cmp     { return 0.0 }
     sel*    { return [expr {($code >> [string index $name end]) & 1 ? 1.8 : 0.0}] }
   }
 }
 
-test trials_known {trial codes, margin and release level are measured} -body {
+proc trial_table {} {
   set columns {}
-  foreach {column name} {v(inj) inj v(rst_cmp) rst_cmp v(x1.vo) vo v(x1.vth) vth v(cmp) cmp
+  foreach {column name} {v(inj) inj v(rst_cmp) rst_cmp v(x1.vo) vo v(x1.vth) vth v(vin) vin
+                         i(vref_source) iref v(cmp) cmp
                          v(sel0) sel0 v(sel1) sel1 v(sel2) sel2 v(sel3) sel3 v(sel4) sel4} {
     dict set columns $column [list trial_signal $name]
   }
-  set table [synthetic 3.2e-6 1e-9 $columns]
-  set trials [whole::trials $table 1.8]
+  return [synthetic 2.4e-6 0.1e-9 $columns]
+}
+
+# vo peaks 16.3 % over its step at 11.55 ns, when vth still lacks
+# 0.42 exp(-2.887) of its step.
+test trials_known {trial codes, margins, overshoot, tap lag and copy ratio are measured} -body {
+  set trials [whole::trials [trial_table] 1.8 20.2e3]
+  set lag [expr {100 * 0.42 * exp(-2.887) / 0.4}]
+  set release [expr {1e3 * ([trial_signal vo 0.405e-6] - [trial_signal vth 0.405e-6])}]
   set result {}
   dict for {number trial} $trials {
     lappend result [dict get $trial code] [within [dict get $trial margin_pct] 5.0 0.01] \
-      [within [dict get $trial release_mv] -20 0.01] [within [dict get $trial step_mv] 400 0.01]
+      [within [dict get $trial release_mv] $release 2] [within [dict get $trial step_mv] 400 0.01] \
+      [within [dict get $trial overshoot_pct] 16.30 0.05] [within [dict get $trial vth_lag_pct] $lag 0.1] \
+      [within [dict get $trial peak_margin_pct] [expr {5.0 - 16.30 - $lag}] 0.15] \
+      [within [dict get $trial ratio] 0.99 1e-4] [dict get $trial crossed]
   }
   set result
-} -result {15 1 1 1 7 1 1 1 3 1 1 1 1 1 1 1 0 1 1 1}
+} -result [lrepeat 5 {*}{* 1 1 1 1 1 1 1 0}] -match glob
+
+test trials_codes {the trials run from code 15 down} -body {
+  lmap {number trial} [whole::trials [trial_table] 1.8 20.2e3] {dict get $trial code}
+} -result {15 7 3 1 0}
+
+test chosen_last {the chosen code's last trial is taken} -body {
+  whole::chosen_trial {1 {code 15 overshoot_pct 1} 2 {code 7 overshoot_pct 2} 3 {code 7 overshoot_pct 3}} 7
+} -result {code 7 overshoot_pct 3}
+
+test chosen_missing {a code that no trial ran fails} -body {
+  whole::chosen_trial {1 {code 15 overshoot_pct 1} 2 {code 7 overshoot_pct 2}} 31
+} -returnCodes error -match glob -result {*no trial ran at the chosen code 31*}
 
 # ---------------------------------------------------------------- noise contributions
 
@@ -219,7 +260,7 @@ test cpu_read {the CPU time of the children is user plus system} -setup {
   set folder [makeDirectory cpu]
   file copy -force [file join $cases cpu_good.cpu] [file join $folder run.cpu]
 } -body {
-  whole::cpu_seconds $folder run
+  bench::cpu_seconds $folder run
 } -cleanup {
   removeDirectory cpu
 } -result 63.0
@@ -228,7 +269,7 @@ test cpu_garbled {a times output without the children's line fails} -setup {
   set folder [makeDirectory cpu]
   file copy -force [file join $cases cpu_garbled.cpu] [file join $folder run.cpu]
 } -body {
-  whole::cpu_seconds $folder run
+  bench::cpu_seconds $folder run
 } -cleanup {
   removeDirectory cpu
 } -returnCodes error -match glob -result {*no CPU time*}

@@ -1,11 +1,13 @@
 hilq loop at code 0
 * ----------------------------------------------------------------------------
-* loop.sp    Closed-loop Q and phase margin at code 0
+* loop_deck.tpl    Loop gain deck of the hilq front end
 * ----------------------------------------------------------------------------
 
-.include ../spice/hilq.spice
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@ROOT@/spice/hilq.spice"
 
-.param cpd=3p
+.param cpd=@CPD@ loop_in=1 loop_v=0 loop_i=0
 
 * front end at the least feedback capacitance
 x1 vdd 0 iref vref vin vout sel0 sel1 sel2 sel3 sel4 inj rst_cmp cmp hilq
@@ -25,7 +27,7 @@ vlow  low  0 0
 vhigh high 0 {vdd}
 
 * photodiode, cathode at vin
-ipd  pd_k 0 dc 0 ac 1
+ipd  pd_k 0 dc 0 ac {loop_in}
 rpd  vin pd_k 50
 cj   pd_k 0 {cpd}
 cpad vin 0 0.1p
@@ -38,8 +40,5 @@ rref    vref_s vref 100
 iref_source vdd iref 10u
 riref   vdd iref 100meg
 
-.save v(vout)
-.ac dec 200 1e3 1e10
-.include loop_q.inc
-
+@CONTROL@
 .end

@@ -1,20 +1,15 @@
-known Q of 1.19
 * ----------------------------------------------------------------------------
-* known_q_1.19.sp    Series RLC low-pass of Q = 1.19 at 30 MHz
+* known_q_0.5.cir    Series RLC low-pass of Q = 0.5 at 30 MHz
 * ----------------------------------------------------------------------------
 
-.param f0=30e6 c0=1p q0=1.19
+.param loop_in=1
+.param f0=30e6 c0=1p q0=0.5
 .param l0='1/((2*3.14159265358979*f0)**2*c0)'
 .param r0='sqrt(l0/c0)/q0'
 
-iin 0 drive ac 1
+iin 0 drive ac {loop_in}
 rdrive drive 0 20k
 ebuffer buffered 0 drive 0 1
 lseries buffered mid {l0}
 rseries mid vout {r0}
 cshunt vout 0 {c0}
-
-.save v(vout)
-.ac dec 200 1e3 1e10
-.include ../../benches/loop_q.inc
-.end

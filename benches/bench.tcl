@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# bench.tcl    Deck writing and ngspice runs for command benches
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches measure.tcl]
+
+namespace eval bench {}
+
+proc bench::setting {name} {
+  if {![info exists ::env($name)] || $::env($name) eq ""} {
+    error "$name is not set: run this bench through signoff"
+  }
+  return $::env($name)
+}
+
+proc bench::text {name} {
+  global root
+  set channel [open [file join $root benches $name]]
+  set text [read $channel]
+  close $channel
+  return $text
+}
+
+proc bench::write {path text} {
+  set channel [open $path w]
+  puts -nonewline $channel $text
+  close $channel
+}
+
+# ---------------------------------------------------------------- runs
+
+proc bench::run {folder name text} {
+  set deck [file join $folder $name.sp]
+  set log [file join $folder $name.log]
+  write $deck $text
+  # The shell's times builtin gives the CPU time of the ngspice run.
+  set script "cd '$folder' && ngspice -b '$name.sp' >'$name.log' 2>&1; status=\$?; times >'$name.cpu'; exit \$status"
+  set status [catch {exec -ignorestderr sh -c $script} message]
+  set channel [open $log]
+  set output [read $channel]
+  close $channel
+  if {$status} {
+    error "ngspice failed on $deck: $message (see $log)"
+  }
+  foreach line [split $output \n] {
+    if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|no such vector|failed!} $line]} {
+      error "ngspice reported '[string trim $line]' in $log"
+    }
+  }
+  return $output
+}
+
+# User and system time of the children, the second line of the shell's times
+proc bench::cpu_seconds {folder name} {
+  set channel [open [file join $folder $name.cpu]]
+  set lines [split [string trim [read $channel]] \n]
+  close $channel
+  if {[llength $lines] != 2 || ![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} [lindex $lines 1] -> um us sm ss]} {
+    error "no CPU time in $name.cpu"
+  }
+  return [expr {60 * $um + $us + 60 * $sm + $ss}]
+}
+
+proc bench::report {figures} {
+  dict for {name value} $figures {
+    puts [format "%-22s = %.6g" $name $value]
+  }
+}
