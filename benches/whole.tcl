@@ -154,10 +154,10 @@ proc whole::transient {folder name code temperature} {
   set rf [expr {([dict get $core_step height] - [dict get $input_step height]) / $istep}]
   set tail_time [expr {$tstep + $tail_delay}]
 
-  # The amplifier must be at rest before the first trial, or by the step
-  # when there is none.
-  set first_trial [lindex [measure::crossings $table v(inj) $half rise 0 $tstep] 0]
-  set rest_end [expr {$first_trial eq "" ? $tstep : $first_trial}]
+  # The amplifier must be at rest before the first trial's code reaches the
+  # array (bit 4 clears first), or by the step when there is no search.
+  set first_trial [lindex [measure::crossings $table v(sel4) $half fall $released $tstep] 0]
+  set rest_end [expr {$code eq "" && $first_trial ne "" ? $first_trial : $tstep}]
 
   set figures [dict create \
     code             [measure::code $table {v(code0) v(code1) v(code2) v(code3) v(code4)} [expr {$tstep - 50e-9}] $half] \

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module cal #(
-  parameter int START_CYCLES  = 20,
+  parameter int START_CYCLES  = 40,
   parameter int SETTLE_CYCLES = 10,
   parameter int TRIAL_CYCLES  = 26,
   parameter int WATCH_CYCLES  = 12
@@ -29,13 +29,14 @@ module cal #(
   localparam int INJ_AT     = SETTLE_CYCLES;
   localparam int CAPTURE_AT = INJ_AT + WATCH_CYCLES + 2;
   localparam int INJ_OFF_AT = CAPTURE_AT + 1;
+  localparam int COUNT_BITS = $clog2(START_CYCLES > TRIAL_CYCLES ? START_CYCLES : TRIAL_CYCLES);
 
   typedef enum logic [1:0] {START, TRIAL, FINISHED} state_t;
 
   logic       rst_meta, rst_sync_n;
   logic       auto_mode;
   state_t     state;
-  logic [4:0] count;
+  logic [COUNT_BITS-1:0] count;
   logic [2:0] bit_index;
   logic [4:0] code_q;
   logic [4:0] trial_code;
@@ -87,28 +88,28 @@ module cal #(
     end else if (auto_mode) begin
       case (state)
         START: begin
-          if (count == 5'(START_CYCLES - 1)) begin
+          if (count == COUNT_BITS'(START_CYCLES - 1)) begin
             state <= TRIAL;
             count <= '0;
           end else begin
-            count <= count + 5'd1;
+            count <= count + 1'b1;
           end
         end
 
         TRIAL: begin
-          count <= count + 5'd1;
-          if (count == 5'(INJ_AT - 1)) begin
+          count <= count + 1'b1;
+          if (count == COUNT_BITS'(INJ_AT - 1)) begin
             inj   <= 1'b1;
             watch <= 1'b1;
           end
-          if (count == 5'(CAPTURE_AT - 1)) begin
+          if (count == COUNT_BITS'(CAPTURE_AT - 1)) begin
             watch <= 1'b0;
             if (!cmp_sync)
               code_q <= trial_code;
           end
-          if (count == 5'(INJ_OFF_AT - 1))
+          if (count == COUNT_BITS'(INJ_OFF_AT - 1))
             inj <= 1'b0;
-          if (count == 5'(TRIAL_CYCLES - 1)) begin
+          if (count == COUNT_BITS'(TRIAL_CYCLES - 1)) begin
             count <= '0;
             if (bit_index == 3'd0) begin
               state  <= FINISHED;
