@@ -42,3 +42,21 @@ block alone in sections 1 to 3 and of the whole circuit in section 4.
 | Every trial crossed and the search ended at code 31 | The injector's ib node carried about 60 pF of mirror gate (L = 20 um), so it was still charging from the 10 uA bias at the first trial and the copy into vth was starved | Degenerated mirrors of moderate area in strong inversion; ib and the PMOS mirror gate settle within 0.56 us of the supply ramp at every corner |
 | The search ended 3 to 5 codes high with no overshoot at the chosen code | vth, with about 270 fF on a 22 kOhm string, settles with a 6 ns time constant, so vo passed above it on its rising edge after the latch was released | The injector delays its vin sink by 9.5 to 16 ns behind the copy into vth, so vth leads vo |
 | The output crept by about 1 % of the step over 100 ns after a step, which hid the overshoot | The output step couples through the sink's Cgd into its gate, a node of about 3 pF held only by a 10 uA diode | Sink and diode at L = 0.7 um instead of 1 um, about half the gate capacitance. On the buffer alone the tail 25 ns after a 0.42 V input step is under 0.06 %; in the whole circuit vout still settles by about 0.3 % of the step over 50 ns, and the gain at rest is at least 0.954 |
+
+## 5. Corners and crossings
+
+The failures below were met while the corners and crossings were closed. The
+figures come from the whole bench (`signoff sim signoff/hilq.toml whole`) and
+from the block benches of benches/crossings.toml, on the schematic.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The whole circuit's response at 20 to 60 MHz moved by up to 1 dB with 0.2 to 0.4 uA of steady photocurrent, and a trial overshot 1 % more at vo than the photocurrent step at the same code | Near balance the comparator's input admittance at vo turned negative (−60 fF at 10 MHz, −230 fF at 20 MHz at tt): its cross-coupled kickback capacitors see an in-phase first-stage gain above one. vo sits at vth in the dark and at every trial's peak | Comparator input stage reworked (section 2 of this log holds its own failures) |
+| vout sagged by 0.2 % of the step 15 ns after a step and its gain fell 0.4 dB from 1 to 20 MHz | Each vout step coupled 14 mV into the buffer sink's 1.5 pF gate through its Cgd, held only by a 10 uA diode (7 ns) | Sink of 0.1 mA with a tenth of the gate, 10:1 from its diode. Gain now flat within 0.03 dB to 20 MHz |
+| Released at the end of the supply ramp, the first trial's copy ratio was 0.971 at tt, so it crossed and the search ended at code 16 (21.6 MHz with 1 pF) | The injector's bias still charged about 60 pF of mirror gate 0.3 us after the ramp | Start wait of 40 cycles and an injector whose mirrors settle by the first trial |
+| Copy-to-sink ratio 0.988 to 0.995 at the hot corners | Copy cascode in triode, its bias too high | Narrower tracking bias diode and a long-channel lvt cascode |
+| Ratio still 0.998 hot with the cascode saturated | Drains of the sink reference and the copy cascode 0.25 V apart, cascode gain about 14 | A resistor lifts the sink reference's drain to the copy's level |
+| Ratio from 0.99 to 1.01 with 100/4 pfet mirror devices | Moderate inversion at 0.14 V of Vsd, about 0.1 % per mV | 200/2.2 devices in weak inversion with 0.1 V of degeneration |
+| vth took 25 to 140 ns to settle within 0.1 % | The copy node idled at another level than its on level, so each inj edge kicked the cascode bias and the mirror gate | The copy idles into a copy of the sink's diode, at its on level |
+| 1.2 % of the copy leaked at ff_hot and the copy starved at ss_cold | A dump switch gated by vth | Dump gated by inj into the diode load |
+| 44 mV kick on the delay bias at each inj edge | The delay ramp's current source left saturation | A polysilicon resistor and MIM delay that needs no bias |
