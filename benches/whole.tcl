@@ -18,9 +18,9 @@ namespace eval whole {
   # core devices whose noise the bench reports
   variable noise_groups {
     pair  {^onoise\.m\.x1\.xcore\.xm_pair_(in|ref)\.m[^.]*$}
-    sinks {^onoise\.m\.x1\.xcore\.xm_sink_(in|ref)\.m[^.]*$}
+    sinks {^onoise\.m\.x1\.xcore\.xm_sink_(in|ref)\.m[^.]*$|^onoise_r\.x1\.xcore\.xr_deg_(in|ref)\[[0-9]+\]\.x0\.(rbody|rhead)$}
     load  {^onoise\.m\.x1\.xcore\.xm_(load|pcas)_(in|ref)\.m[^.]*$}
-    rf    {^onoise_r\.x1\.xcore\.xr_f[0-9]+\.(rbody|rhead)$}
+    rf    {^onoise_r\.x1\.xcore\.xr_f\[[0-9]+\]\.x0\.(rbody|rhead)$}
   }
 }
 
