@@ -154,3 +154,127 @@ was checked against the circuit where a short run could show it.
        .noise with the code held at the other end of the temperature range.
      - Rows drift_overshoot and drift_bw of the project's configuration, at
        every corner and both photodiodes.
+
+3. Repairs from the review of the first circuit
+===============================================
+
+The first whole circuit met every locked row on the schematic at four corners.
+Its netlists were then read and short runs were made at the corners and the
+crossings of the specification's ranges, and the cases below were repaired
+before the core is drawn. Figures after the fix come from `signoff run
+signoff/hilq.toml` of 2026-12-23 at revision 21e0d55 and from `make crossings`
+(doc/crossings.md), on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - At ff and 85 C the injector's copy mirror left saturation (Vsd 0.057 V
+       against a Vdsat of 0.138 V behind a fixed 0.34 V resistor drop), so the
+       copy-to-sink ratio reached 1.06 to 1.16, the tap sat 11 to 21 % above
+       the settled step and the search did not decide.
+     - high
+     - Cascoded PMOS mirrors whose reference and copy work at equal Vsd, a
+       resistor that lifts the sink reference's drain to the copy's level, and
+       no fixed offset. The lock gained the corner ff_hot.
+     - Rows copy_ratio_low and copy_ratio_high of the whole bench at every
+       corner (0.9994 to 1.0009 in every trial), and the crossing row
+       copy_ratio of benches/injector_ratio.sp (0.9992 to 1.0009 at the ten
+       corners and crossings). Over 30 seeds at tt the ratio's 3 sigma is
+       0.75 %.
+   * - 14
+     - The trial loop differed from the operating loop: at tt with 1 pF code 1
+       overshot 4.2 % at vo in its trial and 2.8 % on the photocurrent step.
+       vin saw the sink's switch only while inj was high, vth was 2.2 % of the
+       step short when vo peaked, and the comparator's input admittance at vo
+       turned negative near balance (−60 fF at 10 MHz, −230 fF at 20 MHz),
+       which is where vo sits at every trial's peak.
+     - medium
+     - Comparator inputs behind native followers, about 30 fF that changes by
+       less than 4 fF with the input; a dummy switch on vin; the sink delayed
+       17 to 35 ns behind the copy by an RC delay.
+     - Row trial_agreement of the whole bench: the kept code's trial overshoot
+       at vo less its step overshoot is −0.09 to +0.38 % of the step. The bench
+       also prints the tap's lag at vo's peak (at most 0.42 %) and the margin
+       at the peak for every trial. Crossing rows comparator_input_capacitance,
+       comparator_input_spread and vin_capacitance_change (at most 8.9 fF).
+   * - 15
+     - With reset released at the end of the supply ramp, the first trial saw
+       the injector's bias unsettled (7.2 % low at ss_cold with 3 pF, code 16,
+       15.0 MHz; at tt the ratio was 0.971 and the code 16).
+     - high
+     - A start wait of 40 cycles instead of 20 and injector mirrors of less
+       gate area. Done rises 1.72 us after release.
+     - The whole bench releases reset at the end of the ramp at every corner;
+       the first trial's ratio lies within 0.07 % of the last trial's. Rows
+       cal_time (1.72 us) and the crossing row bias_first_trial (at most
+       0.39 % at 0.7 us).
+   * - 16
+     - The stability figure came from closed-loop Q through a two-pole formula,
+       not from the loop gain.
+     - medium
+     - benches/loop.tcl inserts Tian's probe at the input pair's gate in a
+       copy of the netlist and measures the loop gain by voltage and current
+       injection; Q and its two-pole margin are printed beside it.
+     - Tests known_margin_30.cir and known_margin_56.cir (29.94 and 56.16
+       degrees, within 0.1 degree), a loop that never reaches unity gain, and
+       the probe's insertion. Row stability: 48.8 degrees or more.
+   * - 17
+     - At ss, 1.71 V, 85 C, resistors high and 21 uA the output PMOS cascode
+       kept 18 mV above its Vdsat.
+     - medium
+     - Wider output load and cascode at a higher cascode bias.
+     - Crossing row output_cascode_headroom of benches/core_op.sp: 104 mV at
+       that corner. The load beside it keeps 64 to 102 mV (row
+       output_load_headroom, listed where it misses 98 mV).
+   * - 18
+     - res_high_po units 1, 2 and 4 um wide, which the kit's generators do not
+       draw.
+     - medium
+     - Every res_high_po at a fixed width: Rf and the replica in 5.73 um units
+       of 467 Ohm, the others at 0.69, 1.41 or 5.73 um.
+     - The netlists; LVS against the drawn core will hold the core to it.
+   * - 19
+     - vout settled by 0.3 % of the step over 50 ns and the response with 1 pF
+       rolled off slowly, so 0.4 uA of steady photocurrent moved the −3 dB
+       point from 63 to 55 MHz.
+     - medium
+     - Two causes, no loop doublet: the buffer sink's gate took a 14 mV kick
+       from each vout step (7 ns), and the comparator's state-dependent
+       admittance at vo (row 14). Sink of 0.1 mA with a tenth of the gate.
+     - Crossing row buffer_flatness (within 0.04 dB at 20 MHz). The whole
+       bench prints vout's and vo's overshoot and their movement after 50 ns
+       (under 0.015 % of the step).
+   * - 20
+     - A 10 ns peak needed 2.5 to 3 mV above the tap at tt, and 6 mV at ff,
+       85 C, 1.71 V, before the latch set.
+     - medium
+     - Comparator rework (row 14); the effective trip point counted in the
+       threshold budget.
+     - benches/trip.sp and row trip at every corner: 1.72 to 1.88 mV, offset
+       included; crossing row comparator_trip (at most 2.03 mV). The README's
+       threshold table adds it at each corner.
+   * - 21
+     - The pending list named the drift run as not built although its bench and
+       rows existed.
+     - low
+     - Entry removed.
+     - signoff/pending, printed by CI.
+   * - 22
+     - At ss_hot with 3 pF the noise was 2.21 pA/rtHz, 1.48 of it from the
+       folding sinks.
+     - medium
+     - Folding sinks degenerated by res_high_po, wider tail.
+     - Rows noise and noise_stretch: 1.15 to 1.62 pA/rtHz with 3 pF, the sinks
+       and their resistors 0.54 pA/rtHz at ss_hot.
+
+The planted fault fixed_cf_small (tests/faults/fixed_cf_small.patch) draws the
+fixed feedback capacitor 5.51 um square instead of 8.51 um. The stability row
+catches it: the loop-gain margin at code 0 falls to between 18.2 and 30.1
+degrees, under 30 degrees in 9 of the 10 cases.
