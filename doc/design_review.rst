@@ -11,8 +11,7 @@ hilq Design Review
 
 The plan was read for faults before design work began, and the findings below
 were fixed in it. Each row gives the failing case, its severity, the fix and the
-test or run that covers it. Rows 4 and 8 belong to work after the first
-transistor circuit and say so.
+test or run that covers it. Row 8 belongs to the layout work and says so.
 
 .. list-table::
    :header-rows: 1
@@ -32,11 +31,9 @@ transistor circuit and say so.
        tap 4.3 % above the settled step at tt.
      - The whole bench prints, for every trial, vth less the settled vo as a
        share of the step (trialN_margin_pct, margin_min_pct, margin_max_pct),
-       which must lie within 4.3 ± 0.5 %. Open: the sign-off run of 2026-12-23
-       gives 5.36 % at tt, 4.00 % at ss_cold, 5.00 to 5.03 % at ss_hot and
-       5.54 % at ff_cold, because gm·Rf is about 64 rather than 95 and the
-       copy-to-sink ratio moves from 0.997 to 1.008 over the corners. The case
-       stands on the pending list.
+       which must lie within 4.3 ± 0.5 %. It is the project's rows
+       threshold_margin_low and threshold_margin_high, met at every corner with
+       4.29 to 4.45 % after the repairs of section 3.
    * - 2
      - At ss_cold the input pair at gm/Id of 10 left its tail 0 to 0.15 V, so the
        tail left saturation and gm fell to 1.2 to 2.1 mS.
@@ -45,8 +42,10 @@ transistor circuit and say so.
        tail working at Vsd of at least 0.12 V.
      - The whole bench prints the tail's Vsd (tail_vsd) and the pair's
        transconductance seen from the summing node (pair_gm_ms) at every
-       corner. The core alone at ss_cold, run while it was designed, gave a
-       tail Vsd of 0.34 V and a pair gm of 4.48 mS.
+       corner. At ss_cold the sign-off run of 2026-12-23 gives a tail Vsd
+       of 0.30 V and a pair gm of 4.74 mS, and the crossing row tail_headroom
+       keeps the tail at least 146 mV above its Vdsat at every corner and
+       crossing.
    * - 3
      - Transmission gates at vo stopped conducting for vo between 0.9 and 1.1 V at
        ss_cold, so the loop seen in a step differed from the one seen in .ac.
@@ -64,9 +63,10 @@ transistor circuit and say so.
      - high
      - Buffer gain of at least 0.95 at every corner and crossing,
        (Rf − 1/gm)·Abuf centred at 20.4 kOhm.
-     - Belongs to the crossing runs that close the corners, after the first
-       transistor circuit. The buffer gain is printed by the whole bench
-       (buffer_gain) at every corner now.
+     - The whole bench at the crossing ss_cold_passives_low (ss, −40 C,
+       1.71 V, resistors low) in `make crossings`, row whole_transimpedance
+       (doc/crossings.md). The buffer gain is printed by the whole bench
+       (buffer_gain) at every corner.
    * - 5
      - The Q rule in its opamp form gave 175 fF at tt with 3 pF where the loop
        needs 228 fF.
@@ -80,7 +80,7 @@ transistor circuit and say so.
      - Latch reset released half a cycle after inj rises.
      - The whole bench prints vo − vth at each latch release (trialN_release_mv,
        release_max_mv), which must stay below −50 mV at every corner. The
-       sign-off run of 2026-12-23 gives −272 mV at worst (ff_cold, 3 pF).
+       sign-off run of 2026-12-23 gives −287 mV at worst (ff_cold, 3 pF).
    * - 7
      - The CI time budget left out the planted faults.
      - medium
@@ -104,7 +104,8 @@ transistor circuit and say so.
      - The noise row of the whole bench at every corner, with the input-referred
        contributions of the pair, the sinks, the load and Rf printed at each
        (noise_pair_pa, noise_sinks_pa, noise_load_pa, noise_rf_pa). At ss_hot
-       with 3 pF the sinks give 1.48 of the 2.21 pA/rtHz.
+       with 3 pF the first circuit's sinks gave 1.48 of 2.21 pA/rtHz. After
+       the repair of row 22 they give 0.54 of 1.58 pA/rtHz.
 
 2. Cases from a second reading of the plan
 ==========================================

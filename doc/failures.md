@@ -60,3 +60,13 @@ from the block benches of benches/crossings.toml, on the schematic.
 | vth took 25 to 140 ns to settle within 0.1 % | The copy node idled at another level than its on level, so each inj edge kicked the cascode bias and the mirror gate | The copy idles into a copy of the sink's diode, at its on level |
 | 1.2 % of the copy leaked at ff_hot and the copy starved at ss_cold | A dump switch gated by vth | Dump gated by inj into the diode load |
 | 44 mV kick on the delay bias at each inj edge | The delay ramp's current source left saturation | A polysilicon resistor and MIM delay that needs no bias |
+| lvt followers ahead of a PMOS pair raised the comparator's input capacitance by 10 to 25 fF at 100 MHz, and inn moved with inp | The followers' output pole sat under the PMOS gates, and a follower driven from 22 kOhm looks inductive and rang with them | Native followers and a native NMOS pair, with no further level shift |
+| A PMOS pair with its n-well on the tail kicked inn by 28 mV | The tail's swing coupled through the gate-to-body capacitance into the inn follower | Dropped with the row above |
+| 3.3 V native followers gave 9.5 mV of offset at 3 sigma | Vt mismatch of 8.2 mV·um in the kit's model | 5 V native devices, 6.0 mV·um |
+| Comparator input capacitance off by 10 fF at exact balance | The second stage's tail and replica sink shared ib with the follower sinks | A second 10 uA diode through a PMOS mirror for the second stage |
+| Input capacitance off by 4 fF at balance at ss_hot | Shoot-through of the inverter and latch rippled vdd through its 0.5 Ohm into the followers' Cgd | Inverter and latch on their own rail behind a cascoded 40 uA source and a MOS capacitor |
+| 1.0 to 1.2 mV of static offset at ff_hot | Second-stage gain of only 7, so o2b sat 0.4 V off the inverter's threshold | Mirror and replica at L = 0.7 um, gain 30, offset now within 0.15 mV |
+| 5 mV trip point at ff_hot | A 17 kOhm first-stage load drove the outputs to 0.5 V with resistors high | 12 kOhm loads |
+
+The cross-coupled MIM capacitors of section 2 were removed with the native input
+stage, which no longer needs them.
