@@ -65,7 +65,7 @@ test or run that covers it. Row 8 belongs to the layout work and says so.
        (Rf − 1/gm)·Abuf centred at 20.4 kOhm.
      - The whole bench at the crossing ss_cold_passives_low (ss, −40 C,
        1.71 V, resistors low) in `make crossings`, row whole_transimpedance
-       (doc/crossings.md). The buffer gain is printed by the whole bench
+       (doc/crossings.md): 84.65 dBOhm with both photodiodes. The buffer gain is printed by the whole bench
        (buffer_gain) at every corner.
    * - 5
      - The Q rule in its opamp form gave 175 fF at tt with 3 pF where the loop
