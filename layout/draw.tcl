@@ -1,0 +1,274 @@
+# ----------------------------------------------------------------------------
+# draw.tcl    Drawing procedures for the hilq core layout
+# ----------------------------------------------------------------------------
+# Coordinates are in um, absolute in the cell being drawn. Every value is
+# snapped to the 5 nm grid.
+
+namespace eval lay {
+    variable out build/layout
+    variable made {}
+    variable level {li 0 m1 1 m2 2 m3 3 m4 4 m5 5}
+    variable metal {li locali m1 metal1 m2 metal2 m3 metal3 m4 metal4 m5 metal5}
+    variable cut   {1 mcon 2 via1 3 via2 4 via3 5 via4}
+    # cut size, lower and upper enclosure of each contact, as Magic draws them
+    variable cutsize {1 {0.17 0.0 0.06} 2 {0.26 0.03 0.03} 3 {0.28 0.045 0.045} 4 {0.32 0.06 0.06} 5 {1.18 0.0 0.0}}
+    # least width of a wire on each layer
+    variable minwidth {li 0.17 m1 0.14 m2 0.14 m3 0.3 m4 0.3 m5 1.6}
+}
+
+# ---------------------------------------------------------------- units
+
+proc lay::snap {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc lay::u {v} {
+    return "[format %.3f [snap $v]]um"
+}
+
+proc lay::box4 {x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box [u $x1] [u $y1] [u $x2] [u $y2]
+}
+
+# ---------------------------------------------------------------- cells
+
+proc lay::begin {name} {
+    variable out
+    file mkdir $out
+    load $name -force
+    cellname filepath $name $out
+    select top cell
+    catch {delete}
+    box 0 0 0 0
+}
+
+proc lay::finish {name} {
+    variable out
+    load $name
+    select top cell
+    save $out/$name.mag
+}
+
+# ---------------------------------------------------------------- shapes
+
+proc lay::rect {layer x1 y1 x2 y2} {
+    variable metal
+    if {[dict exists $metal $layer]} {set layer [dict get $metal $layer]}
+    box4 $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# a horizontal wire at height y, a vertical one at x
+proc lay::hwire {layer y x1 x2 {w 0}} {
+    variable minwidth
+    if {$w == 0} {set w [expr {2 * [dict get $minwidth $layer]}]}
+    rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+}
+
+proc lay::vwire {layer x y1 y2 {w 0}} {
+    variable minwidth
+    if {$w == 0} {set w [expr {2 * [dict get $minwidth $layer]}]}
+    rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+}
+
+# contacts from one layer to another, centred on (x, y)
+proc lay::via {x y from to} {
+    variable level
+    variable metal
+    variable cut
+    variable cutsize
+    set a [dict get $level $from]
+    set b [dict get $level $to]
+    if {$a > $b} {lassign [list $b $a] a b}
+    for {set k [expr {$a + 1}]} {$k <= $b} {incr k} {
+        lassign [dict get $cutsize $k] size below above
+        set h [expr {$size / 2.0}]
+        set lower [dict get $metal [lindex {li m1 m2 m3 m4} [expr {$k - 1}]]]
+        set upper [dict get $metal [lindex {m1 m2 m3 m4 m5} [expr {$k - 1}]]]
+        set e [expr {$h + $below}]
+        rect $lower [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
+        set e [expr {$h + $above}]
+        rect $upper [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
+        rect [dict get $cut $k] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    # mcon needs li reaching 0.08 past the cut on one axis
+    if {$a == 0} {
+        rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+        rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    }
+}
+
+# a port: metal, label and port number, in the top cell
+proc lay::pin {name layer x1 y1 x2 y2} {
+    variable metal
+    rect $layer $x1 $y1 $x2 $y2
+    box4 $x1 $y1 $x2 $y2
+    label $name FreeSans 0.3um 0 0 0 c [dict get $metal $layer]
+    select area label
+    port make
+    select clear
+}
+
+# ---------------------------------------------------------------- devices
+
+# Draws a kit device once for each set of parameters, places it centred on
+# (x, y) as instance inst, and returns its geometry in absolute um:
+#   box   the device's fixed boundary, where neighbours abut
+#   sd    m1 over each diffusion contact column, left to right {x y1 y2}
+#   gtop  m1 over each gate contact above the channel {x1 y1 x2 y2}
+#   gbot  the same below
+#   tap   the guard ring's contacts {x1 y1 x2 y2}
+#   rtop  each resistor strip's upper terminal, left to right; rbot the lower
+#   ctop  a MIM's top plate on m4; cbot its bottom plate's m4 strap
+proc lay::device {inst gencell params x y} {
+    variable out
+    variable made
+    set key [list $gencell $params]
+    if {[dict exists $made $key]} {
+        lassign [dict get $made $key] name shapes
+    } else {
+        set top [cellname list self]
+        set name [magic::gencell_makecell sky130::$gencell {*}$params]
+        load $name
+        cellname filepath $name $out
+        save $out/$name.mag
+        set shapes [read_shapes $out/$name.mag]
+        load $top
+        dict set made $key [list $name $shapes]
+    }
+    box 0 0 0 0
+    getcell $name child 0 0 parent [u $x] [u $y]
+    identify $inst
+    select clear
+    return [place_shapes $shapes $x $y]
+}
+
+proc lay::read_shapes {file} {
+    set shapes {}
+    set layer ""
+    set handle [open $file]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend shapes $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
+                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict set shapes fixed [list [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
+                [expr {$c * 0.005}] [expr {$d * 0.005}]]]
+        }
+    }
+    close $handle
+    return $shapes
+}
+
+proc lay::shift {rects x y} {
+    set moved {}
+    foreach r $rects {
+        lassign $r a b c d
+        lappend moved [list [snap [expr {$a + $x}]] [snap [expr {$b + $y}]] \
+            [snap [expr {$c + $x}]] [snap [expr {$d + $y}]]]
+    }
+    return $moved
+}
+
+proc lay::get {shapes layers} {
+    set all {}
+    foreach layer $layers {
+        if {[dict exists $shapes $layer]} {lappend all {*}[dict get $shapes $layer]}
+    }
+    return $all
+}
+
+proc lay::place_shapes {shapes x y} {
+    set geometry [dict create box [lindex [shift [get $shapes fixed] $x $y] 0]]
+
+    # diffusion columns: the m1 is the contact widened by 0.03 and 0.06
+    set columns {}
+    foreach r [shift [get $shapes {pdiffc ndiffc}] $x $y] {
+        lassign $r a b c d
+        lappend columns [list [snap [expr {($a + $c) / 2.0}]] [snap [expr {$b - 0.06}]] [snap [expr {$d + 0.06}]]]
+    }
+    dict set geometry sd [lsort -real -index 0 $columns]
+
+    # gate contacts, split above and below the channel
+    set top {}
+    set bottom {}
+    foreach r [shift [get $shapes polycont] $x $y] {
+        lassign $r a b c d
+        set pad [list [snap [expr {$a - 0.06}]] [snap [expr {$b - 0.03}]] [snap [expr {$c + 0.06}]] [snap [expr {$d + 0.03}]]]
+        if {($b + $d) / 2.0 > $y} {lappend top $pad} else {lappend bottom $pad}
+    }
+    dict set geometry gtop [lsort -real -index 0 $top]
+    dict set geometry gbot [lsort -real -index 0 $bottom]
+    dict set geometry tap [shift [get $shapes {psubdiffcont nsubdiffcont}] $x $y]
+
+    # resistor terminals: the m1 pad over each poly contact
+    set top {}
+    set bottom {}
+    foreach r [shift [get $shapes xpolycontact] $x $y] {
+        lassign $r a b c d
+        if {($b + $d) / 2.0 > $y} {lappend top $r} else {lappend bottom $r}
+    }
+    dict set geometry rtop [lsort -real -index 0 $top]
+    dict set geometry rbot [lsort -real -index 0 $bottom]
+
+    # MIM plates: the top plate's contact and the bottom plate's via3 strap
+    dict set geometry ctop [lindex [shift [get $shapes mimcapcontact] $x $y] 0]
+    dict set geometry cbot [lindex [shift [get $shapes via3] $x $y] 0]
+    return $geometry
+}
+
+# ---------------------------------------------------------------- device wiring
+
+# Ties the diffusion columns picked by parity (even, odd or all) to an m2
+# bar at height y, with a via1 on each. Returns the bar's extent in x.
+proc lay::strap {geometry parity y {w 0.4}} {
+    set xs {}
+    set k 0
+    foreach column [dict get $geometry sd] {
+        lassign $column x
+        if {$parity eq "all" || ($parity eq "even" && $k % 2 == 0) || ($parity eq "odd" && $k % 2 == 1)} {
+            via $x $y m1 m2
+            lappend xs $x
+        }
+        incr k
+    }
+    set x1 [expr {[lindex [lsort -real $xs] 0] - 0.2}]
+    set x2 [expr {[lindex [lsort -real $xs] end] + 0.2}]
+    hwire m2 $y $x1 $x2 $w
+    return [list $x1 $x2]
+}
+
+# Ties the gate contacts above and below the channel with m1 bars.
+# Returns the bars as {x1 y1 x2 y2}.
+proc lay::gates {geometry} {
+    set bars {}
+    foreach side {gtop gbot} {
+        set pads [dict get $geometry $side]
+        if {[llength $pads] == 0} continue
+        set x1 [lindex $pads 0 0]
+        set x2 [lindex $pads end 2]
+        set y1 [lindex $pads 0 1]
+        set y2 [lindex $pads 0 3]
+        rect m1 $x1 $y1 $x2 $y2
+        lappend bars [list $x1 $y1 $x2 $y2]
+    }
+    return $bars
+}
+
+# ---------------------------------------------------------------- checks
+
+proc lay::drc_count {} {
+    select top cell
+    drc check
+    drc catchup
+    set count 0
+    foreach {why boxes} [drc listall why] {
+        puts "drc: $why ([llength $boxes])"
+        incr count [llength $boxes]
+    }
+    return $count
+}
