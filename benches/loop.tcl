@@ -122,7 +122,9 @@ proc loop::control {body} {
 
 # ---------------------------------------------------------------- main
 
-proc loop::main {} {
+# The whole mode takes every block from the run's netlist. The core mode
+# takes the drawn core from it and the other blocks from their schematics.
+proc loop::main {mode} {
   global root
   variable subckt
   variable gate
@@ -142,13 +144,21 @@ proc loop::main {} {
     @NETLIST@ $cells \
     @ROOT@    $root \
     @CPD@     [bench::setting SIGNOFF_CPD] \
-    @CONTROL@ [control "[q_control vout]\n[margin_control vin $probe]"]] [bench::text loop_deck.tpl]]
+    @CONTROL@ [control "[q_control vout]\n[margin_control vin $probe]"]] [bench::text [template $mode]]]
   set log [bench::run $folder loop $deck]
   bench::report [measure::figures $log {q pm_q_deg pm_deg fc_mhz}]
 }
 
+proc loop::template {mode} {
+  switch -- $mode {
+    whole   {return loop_deck.tpl}
+    core    {return core_loop_deck.tpl}
+    default {error "unknown mode $mode: whole or core"}
+  }
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-  if {[catch loop::main message]} {
+  if {[catch {loop::main [expr {$argc ? [lindex $argv 0] : "whole"}]} message]} {
     puts stderr "loop: $message"
     exit 1
   }

@@ -266,6 +266,31 @@ proc whole::small_signal {folder name code temperature} {
   return $figures
 }
 
+# ---------------------------------------------------------------- feedback capacitance
+
+# Capacitance from vo into vin with vin held and vo driven at frequency: the
+# imaginary part of the probe's current over omega.
+proc whole::cf0_control {frequency} {
+  return [string map [list @F@ $frequency] {
+.control
+set num_threads=1
+ac lin 1 @F@ @F@
+let cf0_ff = imag(i(vprobe)) / (2 * pi * @F@) * 1e15
+print cf0_ff
+.endc
+}]
+}
+
+proc whole::feedback_capacitance {folder name} {
+  global root
+  set deck [string map [list \
+    @HEADER@  [bench::setting SIGNOFF_HEADER] \
+    @NETLIST@ [bench::setting SIGNOFF_NETLIST] \
+    @CONTROL@ [cf0_control 1e6]] [bench::text whole_cf0.tpl]]
+  set log [bench::run $folder $name $deck]
+  return [dict get [measure::figures $log {cf0_ff}] cf0_ff]
+}
+
 # ---------------------------------------------------------------- main
 
 # The drift run calibrates at the corner, then holds the code and runs the
@@ -281,6 +306,7 @@ proc whole::main {mode} {
   switch -- $mode {
     calibrate {
       set figures [dict merge $figures [small_signal $folder whole_small $code ""]]
+      dict set figures cf0_ff [feedback_capacitance $folder whole_cf0]
     }
     drift {
       set temperature [expr {[bench::setting SIGNOFF_TEMP] < 27 ? 85 : -40}]
