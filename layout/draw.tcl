@@ -44,11 +44,14 @@ proc lay::begin {name} {
     box 0 0 0 0
 }
 
+# Saving under a path renames the cell in this Magic, so the path is set
+# on the cell first and the save takes no argument.
 proc lay::finish {name} {
     variable out
     load $name
+    cellname filepath $name $out
     select top cell
-    save $out/$name.mag
+    save
 }
 
 # ---------------------------------------------------------------- shapes
@@ -103,9 +106,10 @@ proc lay::via {x y from to} {
 # a port: metal, label and port number, in the top cell
 proc lay::pin {name layer x1 y1 x2 y2} {
     variable metal
+    if {[dict exists $metal $layer]} {set layer [dict get $metal $layer]}
     rect $layer $x1 $y1 $x2 $y2
     box4 $x1 $y1 $x2 $y2
-    label $name FreeSans 0.3um 0 0 0 c [dict get $metal $layer]
+    label $name FreeSans 0.3um 0 0 0 c $layer
     select area label
     port make
     select clear
@@ -133,7 +137,7 @@ proc lay::device {inst gencell params x y} {
         set name [magic::gencell_makecell sky130::$gencell {*}$params]
         load $name
         cellname filepath $name $out
-        save $out/$name.mag
+        save
         set shapes [read_shapes $out/$name.mag]
         load $top
         dict set made $key [list $name $shapes]
@@ -148,20 +152,34 @@ proc lay::device {inst gencell params x y} {
 proc lay::read_shapes {file} {
     set shapes {}
     set layer ""
+    set unit 0.01
     set handle [open $file]
     foreach line [split [read $handle] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {set unit [expr {0.01 * $a / $b}]}
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend shapes $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
-                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+            dict lappend shapes $layer [list [expr {$a * $unit}] [expr {$b * $unit}] \
+                [expr {$c * $unit}] [expr {$d * $unit}]]
         }
         if {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
-            dict set shapes fixed [list [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
-                [expr {$c * 0.005}] [expr {$d * 0.005}]]]
+            dict set shapes fixed [list [list [expr {$a * $unit}] [expr {$b * $unit}] \
+                [expr {$c * $unit}] [expr {$d * $unit}]]]
+        }
+        if {[regexp {^[fr]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> metal a b c d name]} {
+            dict lappend shapes ports $name [list [expr {$a * $unit}] [expr {$b * $unit}] \
+                [expr {$c * $unit}] [expr {$d * $unit}] $metal]
         }
     }
     close $handle
     return $shapes
+}
+
+# The labelled ports of a saved cell: name {x1 y1 x2 y2 layer} ...
+proc lay::ports {name} {
+    variable out
+    set shapes [read_shapes $out/$name.mag]
+    if {![dict exists $shapes ports]} {error "$name has no labelled ports"}
+    return [dict get $shapes ports]
 }
 
 proc lay::shift {rects x y} {
