@@ -3,64 +3,6 @@
 # ----------------------------------------------------------------------------
 # Sourced after draw.tcl. Coordinates are in um.
 
-# ---------------------------------------------------------------- kit cells
-
-# Saving with a path argument renames the cell in Magic 8.3, after which
-# getcell cannot find it and no instance is placed. Set the cell's folder and
-# save without an argument instead.
-proc lay::save_cell {name} {
-    variable out
-    cellname filepath $name $out
-    save
-}
-
-# Generates a kit cell once for each set of parameters; returns its name and
-# its shapes in um about its own origin.
-proc lay::kit_cell {gencell params} {
-    variable out
-    variable kit_made
-    if {![info exists kit_made]} {set kit_made [dict create]}
-    set key [list $gencell $params]
-    if {![dict exists $kit_made $key]} {
-        set top [cellname list self]
-        set name [magic::gencell_makecell sky130::$gencell {*}$params]
-        load $name
-        save_cell $name
-        load $top
-        dict set kit_made $key [list $name [read_shapes $out/$name.mag]]
-    }
-    return [dict get $kit_made $key]
-}
-
-# lay::device, with the kit cell saved by lay::save_cell
-proc lay::kit_device {inst gencell params x y} {
-    lassign [kit_cell $gencell $params] name shapes
-    box 0 0 0 0
-    getcell $name child 0 0 parent [u $x] [u $y]
-    identify $inst
-    select clear
-    return [place_shapes $shapes $x $y]
-}
-
-# the extent of a kit cell's drawn layers about its origin {x1 y1 x2 y2}
-proc lay::extent {shapes} {
-    set x1 1e9
-    set y1 1e9
-    set x2 -1e9
-    set y2 -1e9
-    dict for {layer rects} $shapes {
-        if {$layer in {fixed checkpaint properties}} continue
-        foreach r $rects {
-            lassign $r a b c d
-            set x1 [expr {min($x1, $a)}]
-            set y1 [expr {min($y1, $b)}]
-            set x2 [expr {max($x2, $c)}]
-            set y2 [expr {max($y2, $d)}]
-        }
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
 # ---------------------------------------------------------------- row plan
 
 namespace eval core_rf {
@@ -178,8 +120,8 @@ proc draw_core_rf {} {
     set width [lay::snap [expr {$row_x + $ex2}]]
     set height [lay::snap [expr {$row_y + $ey2}]]
 
-    set row  [lay::kit_device xrow $device $row_params $row_x $row_y]
-    set half [lay::kit_device xhalf $device $half_params $half_x $half_y]
+    set row  [lay::device xrow $device $row_params $row_x $row_y]
+    set half [lay::device xhalf $device $half_params $half_x $half_y]
     set top    [dict get $row rtop]
     set bottom [dict get $row rbot]
     lassign [dict get $row box] bx1 by1 bx2 by2

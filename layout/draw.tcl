@@ -127,26 +127,49 @@ proc lay::pin {name layer x1 y1 x2 y2} {
 #   rtop  each resistor strip's upper terminal, left to right; rbot the lower
 #   ctop  a MIM's top plate on m4; cbot its bottom plate's m4 strap
 proc lay::device {inst gencell params x y} {
-    variable out
-    variable made
-    set key [list $gencell $params]
-    if {[dict exists $made $key]} {
-        lassign [dict get $made $key] name shapes
-    } else {
-        set top [cellname list self]
-        set name [magic::gencell_makecell sky130::$gencell {*}$params]
-        load $name
-        cellname filepath $name $out
-        save
-        set shapes [read_shapes $out/$name.mag]
-        load $top
-        dict set made $key [list $name $shapes]
-    }
+    lassign [kit_cell $gencell $params] name shapes
     box 0 0 0 0
     getcell $name child 0 0 parent [u $x] [u $y]
     identify $inst
     select clear
     return [place_shapes $shapes $x $y]
+}
+
+# Generates a kit cell once for each set of parameters and returns its name
+# and its shapes in um about its own origin.
+proc lay::kit_cell {gencell params} {
+    variable out
+    variable made
+    set key [list $gencell $params]
+    if {![dict exists $made $key]} {
+        set top [cellname list self]
+        set name [magic::gencell_makecell sky130::$gencell {*}$params]
+        load $name
+        cellname filepath $name $out
+        save
+        load $top
+        dict set made $key [list $name [read_shapes $out/$name.mag]]
+    }
+    return [dict get $made $key]
+}
+
+# the extent of a kit cell's drawn layers about its origin {x1 y1 x2 y2}
+proc lay::extent {shapes} {
+    set x1 1e9
+    set y1 1e9
+    set x2 -1e9
+    set y2 -1e9
+    dict for {layer rects} $shapes {
+        if {$layer in {fixed checkpaint properties ports}} continue
+        foreach r $rects {
+            lassign $r a b c d
+            set x1 [expr {min($x1, $a)}]
+            set y1 [expr {min($y1, $b)}]
+            set x2 [expr {max($x2, $c)}]
+            set y2 [expr {max($y2, $d)}]
+        }
+    }
+    return [list $x1 $y1 $x2 $y2]
 }
 
 proc lay::read_shapes {file} {
