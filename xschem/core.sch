@@ -212,51 +212,6 @@ N -80 120 20 120 {lab=vss}
 N 20 120 1220 120 {lab=vss}
 N 1220 120 1300 120 {lab=vss}
 C {lab_pin.sym} -80 120 0 0 {name=l61 sel=true lab=vss}
-T {Estimated wire loads} 1800 -1150 0 0 0.35 0.35 {}
-C {capa.sym} 1800 -950 0 0 {name=Cw_tail m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 -980 0 1 {name=l62 sel=true lab=tail}
-C {lab_pin.sym} 1800 -920 0 1 {name=l63 sel=true lab=vss}
-T {wide pair source} 1840 -895 0 0 0.2 0.2 {}
-C {capa.sym} 2060 -950 0 0 {name=Cw_fold_ref m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2060 -980 0 1 {name=l64 sel=true lab=fold_ref}
-C {lab_pin.sym} 2060 -920 0 1 {name=l65 sel=true lab=vss}
-C {capa.sym} 2320 -950 0 0 {name=Cw_fold_in m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2320 -980 0 1 {name=l66 sel=true lab=fold_in}
-C {lab_pin.sym} 2320 -920 0 1 {name=l67 sel=true lab=vss}
-C {capa.sym} 2580 -950 0 0 {name=Cw_mirror m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2580 -980 0 1 {name=l68 sel=true lab=mirror}
-C {lab_pin.sym} 2580 -920 0 1 {name=l69 sel=true lab=vss}
-C {capa.sym} 2840 -950 0 0 {name=Cw_load_ref m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2840 -980 0 1 {name=l70 sel=true lab=load_ref}
-C {lab_pin.sym} 2840 -920 0 1 {name=l71 sel=true lab=vss}
-C {capa.sym} 1800 -750 0 0 {name=Cw_load_in m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 -780 0 1 {name=l72 sel=true lab=load_in}
-C {lab_pin.sym} 1800 -720 0 1 {name=l73 sel=true lab=vss}
-C {capa.sym} 2060 -750 0 0 {name=Cw_sdeg_ref m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2060 -780 0 1 {name=l74 sel=true lab=sdeg_ref}
-C {lab_pin.sym} 2060 -720 0 1 {name=l75 sel=true lab=vss}
-T {sink sources} 2100 -695 0 0 0.2 0.2 {}
-C {capa.sym} 2320 -750 0 0 {name=Cw_sdeg_in m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2320 -780 0 1 {name=l76 sel=true lab=sdeg_in}
-C {lab_pin.sym} 2320 -720 0 1 {name=l77 sel=true lab=vss}
-C {capa.sym} 2580 -750 0 0 {name=Cw_vbn m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2580 -780 0 1 {name=l78 sel=true lab=vbn}
-C {lab_pin.sym} 2580 -720 0 1 {name=l79 sel=true lab=vss}
-T {bias lines} 2620 -695 0 0 0.2 0.2 {}
-C {capa.sym} 2840 -750 0 0 {name=Cw_vbnc m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2840 -780 0 1 {name=l80 sel=true lab=vbnc}
-C {lab_pin.sym} 2840 -720 0 1 {name=l81 sel=true lab=vss}
-C {capa.sym} 1800 -550 0 0 {name=Cw_vbpc m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 -580 0 1 {name=l82 sel=true lab=vbpc}
-C {lab_pin.sym} 1800 -520 0 1 {name=l83 sel=true lab=vss}
-C {capa.sym} 2060 -550 0 0 {name=Cw_vo m=1 value=40f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2060 -580 0 1 {name=l84 sel=true lab=vo}
-C {lab_pin.sym} 2060 -520 0 1 {name=l85 sel=true lab=vss}
-T {array bottom plates and feedback wiring} 2100 -495 0 0 0.2 0.2 {}
-C {capa.sym} 2320 -550 0 0 {name=Cw_vin m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2320 -580 0 1 {name=l86 sel=true lab=vin}
-C {lab_pin.sym} 2320 -520 0 1 {name=l87 sel=true lab=vss}
-T {summing node wiring} 2360 -495 0 0 0.2 0.2 {}
 T {Rf, 46 units of 467 Ohm from vo to vin} 1800 -250 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1800 -80 0 0 {name=R_f[45:0] L=6.95 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -110 0 1 {name=l88 sel=true lab=vo,rf[44:0]}
@@ -264,10 +219,6 @@ C {lab_pin.sym} 1800 -50 0 1 {name=l89 sel=true lab=rf[44:0],vin}
 C {lab_pin.sym} 1780 -80 0 0 {name=l90 sel=true lab=vss}
 T {5.73 um wide: 0.26 % 3 sigma on the} 1960 -110 0 0 0.2 0.2 {}
 T {replica ratio, 5.5 fF per unit} 1960 -85 0 0 0.2 0.2 {}
-C {capa.sym} 2400 -80 0 0 {name=Cw_rf[44:0] m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -110 0 1 {name=l91 sel=true lab=rf[44:0]}
-C {lab_pin.sym} 2400 -50 0 1 {name=l92 sel=true lab=vss}
-T {one per joint} 2530 -100 0 0 0.2 0.2 {}
 T {Replica string, 47.5 units from vth to vref} 1800 100 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1800 270 0 0 {name=R_rep[46:0] L=6.95 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 240 0 1 {name=l93 sel=true lab=vth,rp[46:1]}
@@ -279,10 +230,6 @@ C {lab_pin.sym} 2100 240 0 1 {name=l96 sel=true lab=rp[0]}
 C {lab_pin.sym} 2100 300 0 1 {name=l97 sel=true lab=vref}
 C {lab_pin.sym} 2080 270 0 0 {name=l98 sel=true lab=vss}
 T {half unit, heads included} 2260 240 0 0 0.2 0.2 {}
-C {capa.sym} 2550 270 0 0 {name=Cw_rp[46:0] m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2550 240 0 1 {name=l99 sel=true lab=rp[46:0]}
-C {lab_pin.sym} 2550 300 0 1 {name=l100 sel=true lab=vss}
-T {one per joint} 2680 250 0 0 0.2 0.2 {}
 T {Cf, 150 fF fixed plus 31 switched units of 14 fF} 0 450 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 620 0 0 {name=C_fixed model=cap_mim_m3_1 W=8.51 L=8.51 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 590 0 1 {name=l101 sel=true lab=vin}
@@ -339,15 +286,6 @@ T {wider than scaled, its top-plate wiring sets the RC} 1040 665 0 0 0.2 0.2 {}
 T {scaled with the group} 1540 610 0 0 0.2 0.2 {}
 T {minimum inverter} 250 720 0 0 0.2 0.2 {}
 T {drives the switch gates} 760 720 0 0 0.2 0.2 {}
-C {capa.sym} 2150 630 0 0 {name=Cw_top0 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2150 600 0 1 {name=l121 sel=true lab=top0}
-C {lab_pin.sym} 2150 660 0 1 {name=l122 sel=true lab=vss}
-C {capa.sym} 2400 630 0 0 {name=Cw_on0 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 600 0 1 {name=l123 sel=true lab=on0}
-C {lab_pin.sym} 2400 660 0 1 {name=l124 sel=true lab=vss}
-C {capa.sym} 2650 630 0 0 {name=Cw_off0 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2650 600 0 1 {name=l125 sel=true lab=off0}
-C {lab_pin.sym} 2650 660 0 1 {name=l126 sel=true lab=vss}
 T {group 1, 2 units} 300 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 880 0 0 {name=M_inv_p1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 450 1000 0 0 {name=M_inv_n1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -396,15 +334,6 @@ C {lab_pin.sym} 1700 980 0 1 {name=l143 sel=true lab=vo}
 C {lab_pin.sym} 1480 860 0 1 {name=l144 sel=true lab=top1}
 T {2 units of 14 fF} 1850 930 0 0 0.2 0.2 {}
 T {scaled with the group} 1040 985 0 0 0.2 0.2 {}
-C {capa.sym} 2150 950 0 0 {name=Cw_top1 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2150 920 0 1 {name=l145 sel=true lab=top1}
-C {lab_pin.sym} 2150 980 0 1 {name=l146 sel=true lab=vss}
-C {capa.sym} 2400 950 0 0 {name=Cw_on1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 920 0 1 {name=l147 sel=true lab=on1}
-C {lab_pin.sym} 2400 980 0 1 {name=l148 sel=true lab=vss}
-C {capa.sym} 2650 950 0 0 {name=Cw_off1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2650 920 0 1 {name=l149 sel=true lab=off1}
-C {lab_pin.sym} 2650 980 0 1 {name=l150 sel=true lab=vss}
 T {group 2, 4 units} 300 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 1200 0 0 {name=M_inv_p2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 450 1320 0 0 {name=M_inv_n2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -453,15 +382,6 @@ C {lab_pin.sym} 1700 1300 0 1 {name=l167 sel=true lab=vo}
 C {lab_pin.sym} 1480 1180 0 1 {name=l168 sel=true lab=top2}
 T {4 units of 14 fF} 1850 1250 0 0 0.2 0.2 {}
 T {scaled with the group} 1040 1305 0 0 0.2 0.2 {}
-C {capa.sym} 2150 1270 0 0 {name=Cw_top2 m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2150 1240 0 1 {name=l169 sel=true lab=top2}
-C {lab_pin.sym} 2150 1300 0 1 {name=l170 sel=true lab=vss}
-C {capa.sym} 2400 1270 0 0 {name=Cw_on2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 1240 0 1 {name=l171 sel=true lab=on2}
-C {lab_pin.sym} 2400 1300 0 1 {name=l172 sel=true lab=vss}
-C {capa.sym} 2650 1270 0 0 {name=Cw_off2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2650 1240 0 1 {name=l173 sel=true lab=off2}
-C {lab_pin.sym} 2650 1300 0 1 {name=l174 sel=true lab=vss}
 T {group 3, 8 units} 300 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 1520 0 0 {name=M_inv_p3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 450 1640 0 0 {name=M_inv_n3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -510,15 +430,6 @@ C {lab_pin.sym} 1700 1620 0 1 {name=l191 sel=true lab=vo}
 C {lab_pin.sym} 1480 1500 0 1 {name=l192 sel=true lab=top3}
 T {8 units of 14 fF} 1850 1570 0 0 0.2 0.2 {}
 T {scaled with the group} 1040 1625 0 0 0.2 0.2 {}
-C {capa.sym} 2150 1590 0 0 {name=Cw_top3 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2150 1560 0 1 {name=l193 sel=true lab=top3}
-C {lab_pin.sym} 2150 1620 0 1 {name=l194 sel=true lab=vss}
-C {capa.sym} 2400 1590 0 0 {name=Cw_on3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 1560 0 1 {name=l195 sel=true lab=on3}
-C {lab_pin.sym} 2400 1620 0 1 {name=l196 sel=true lab=vss}
-C {capa.sym} 2650 1590 0 0 {name=Cw_off3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2650 1560 0 1 {name=l197 sel=true lab=off3}
-C {lab_pin.sym} 2650 1620 0 1 {name=l198 sel=true lab=vss}
 T {group 4, 16 units} 300 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 1840 0 0 {name=M_inv_p4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 450 1960 0 0 {name=M_inv_n4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -567,12 +478,3 @@ C {lab_pin.sym} 1700 1940 0 1 {name=l215 sel=true lab=vo}
 C {lab_pin.sym} 1480 1820 0 1 {name=l216 sel=true lab=top4}
 T {16 units of 14 fF} 1850 1890 0 0 0.2 0.2 {}
 T {lvt, RC below 50 ps at ss_cold up to vin 0.85 V} 1040 1945 0 0 0.2 0.2 {}
-C {capa.sym} 2150 1910 0 0 {name=Cw_top4 m=1 value=18f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2150 1880 0 1 {name=l217 sel=true lab=top4}
-C {lab_pin.sym} 2150 1940 0 1 {name=l218 sel=true lab=vss}
-C {capa.sym} 2400 1910 0 0 {name=Cw_on4 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 1880 0 1 {name=l219 sel=true lab=on4}
-C {lab_pin.sym} 2400 1940 0 1 {name=l220 sel=true lab=vss}
-C {capa.sym} 2650 1910 0 0 {name=Cw_off4 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2650 1880 0 1 {name=l221 sel=true lab=off4}
-C {lab_pin.sym} 2650 1940 0 1 {name=l222 sel=true lab=vss}
