@@ -262,6 +262,36 @@ proc lay::place_shapes {shapes x y} {
     return $geometry
 }
 
+# ---------------------------------------------------------------- drawn devices
+
+# A MIM capacitor drawn from layers, centred on (x, y): capm, the top
+# plate's contact and its metal4. The bottom plate's metal3 is left to the
+# caller. Returns the metal4 over the contact {x1 y1 x2 y2}.
+proc lay::mim {x y w l} {
+    set a [expr {$w / 2.0}]
+    set b [expr {$l / 2.0}]
+    rect mimcap [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    set a [expr {$a - 0.2}]
+    set b [expr {$b - 0.2}]
+    rect metal4 [expr {$x - $a - 0.005}] [expr {$y - $b - 0.005}] [expr {$x + $a + 0.005}] [expr {$y + $b + 0.005}]
+    rect mimcapcontact [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    return [list [snap [expr {$x - $a}]] [snap [expr {$y - $b}]] [snap [expr {$x + $a}]] [snap [expr {$y + $b}]]]
+}
+
+# A MOS generator cell placed by the lower-left corner of its box
+proc lay::mos_at {inst gencell params x y} {
+    set nf [dict get $params nf]
+    set w  [dict get $params w]
+    set width  [dict get {1 1.58 2 2.10 4 3.06} $nf]
+    set height [expr {$w + ([string match *pfet* $gencell] ? 1.66 : 1.57)}]
+    set geometry [device $inst $gencell $params [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]]
+    lassign [dict get $geometry box] x1 y1
+    if {abs($x1 - $x) > 0.006 || abs($y1 - $y) > 0.006} {
+        error "$inst: box at $x1 $y1, wanted $x $y"
+    }
+    return $geometry
+}
+
 # ---------------------------------------------------------------- device wiring
 
 # Ties the diffusion columns picked by parity (even, odd or all) to an m2
