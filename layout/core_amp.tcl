@@ -77,13 +77,10 @@ namespace eval amp {
 
 # ---------------------------------------------------------------- helpers
 
-# width and height of a generator cell, from a probe placed and removed
+# width and height of a generator cell's box
 proc amp::size {gencell params} {
-    set g [lay::device probe $gencell $params 0 0]
-    select cell probe
-    delete
-    select clear
-    lassign [dict get $g box] x1 y1 x2 y2
+    lassign [lay::kit_cell $gencell $params] - shapes
+    lassign [lindex [dict get $shapes fixed] 0] x1 y1 x2 y2
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
@@ -178,10 +175,6 @@ proc amp::diode_tie {geometry} {
 
 proc draw_core_amp {} {
     namespace eval amp {
-        # lay::device saves each generator cell with a path, which renames
-        # it in memory; getcell then has to read it back from the path.
-        addpath $::lay::out
-
         lay::begin core_amp
         draw_rails
         draw_resistors
