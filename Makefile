@@ -8,9 +8,13 @@ BUILD    := build
 CELLS    := bias core injector comparator buffer
 NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice)
 
-.PHONY: all netlists test whole signoff crossings clean
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYERS   := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+LAYOUT   := $(BUILD)/layout/core.gds
 
-all: netlists
+.PHONY: all netlists layout picture test whole signoff crossings clean
+
+all: netlists layout
 
 # ---------------------------------------------------------------- netlists
 # xschem exits 1 without a netlist when HOME has no .xschem folder, and
@@ -24,14 +28,31 @@ $(BUILD)/netlists/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
+# ---------------------------------------------------------------- layout
+# Magic exits 0 after a script error, so the GDS is removed first and must
+# be written again by the script's last step.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/core.tcl layout/draw.tcl layout/core_rf.tcl layout/core_cf.tcl layout/core_amp.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) layout/core.tcl > $(BUILD)/layout.log 2>&1 || true
+	@test -s $@ || { tail -n 20 $(BUILD)/layout.log; echo "$@ was not written"; exit 1; }
+
+picture: doc/core_layout.png
+
+doc/core_layout.png: $(LAYOUT) scripts/layout_png.py
+	$${PYTHON_EXE:-python3} scripts/layout_png.py $(LAYOUT) core $(LAYERS) $@ 1200
+
 # ---------------------------------------------------------------- tests and runs
 test: netlists
 	tclsh tests/all.tcl
 
-whole: netlists
+whole: netlists layout
 	signoff sim signoff/hilq.toml whole --corner tt --samples 0
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/core.toml
 	signoff run signoff/hilq.toml
 
 # ---------------------------------------------------------------- crossings

@@ -174,6 +174,7 @@ proc lay::extent {shapes} {
 
 proc lay::read_shapes {file} {
     set shapes {}
+    set ports {}
     set layer ""
     set unit 0.01
     set handle [open $file]
@@ -189,15 +190,16 @@ proc lay::read_shapes {file} {
                 [expr {$c * $unit}] [expr {$d * $unit}]]]
         }
         if {[regexp {^[fr]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> metal a b c d name]} {
-            dict lappend shapes ports $name [list [expr {$a * $unit}] [expr {$b * $unit}] \
+            dict lappend ports $name [list [expr {$a * $unit}] [expr {$b * $unit}] \
                 [expr {$c * $unit}] [expr {$d * $unit}] $metal]
         }
     }
     close $handle
+    if {[dict size $ports]} {dict set shapes ports $ports}
     return $shapes
 }
 
-# The labelled ports of a saved cell: name {x1 y1 x2 y2 layer} ...
+# The labelled ports of a saved cell: name {{x1 y1 x2 y2 layer} ...} ...
 proc lay::ports {name} {
     variable out
     set shapes [read_shapes $out/$name.mag]

@@ -1,0 +1,194 @@
+# ----------------------------------------------------------------------------
+# core.tcl    Layout of the hilq core amplifier
+# ----------------------------------------------------------------------------
+
+drc off
+snap internal
+
+set here [file dirname [file normalize [info script]]]
+foreach part {draw core_rf core_cf core_amp} {
+    source [file join $here $part.tcl]
+}
+
+namespace eval core {
+    # resistor row above, capacitor array left, amplifier right
+    variable gap      8.0
+    variable channel  7.3
+    variable offsets  {}
+
+    # tracks of the channel, above the amplifier's top
+    variable vo_track   2.8
+    variable vref_track 5.1
+}
+
+# ---------------------------------------------------------------- parts
+
+proc core::place {part x y} {
+    variable offsets
+    box 0 0 0 0
+    getcell $part child 0 0 parent [lay::u $x] [lay::u $y]
+    identify x$part
+    select clear
+    dict set offsets $part [list $x $y]
+}
+
+proc core::size {part} {
+    load $part
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+}
+
+# a part's port in the top cell's coordinates {x1 y1 x2 y2 layer}; with
+# several pieces, the one given by index
+proc core::port {part name {index 0}} {
+    variable offsets
+    lassign [dict get $offsets $part] x y
+    set rect [lindex [dict get [lay::ports $part] $name] $index]
+    lassign $rect a b c d layer
+    return [list [lay::snap [expr {$a + $x}]] [lay::snap [expr {$b + $y}]] \
+        [lay::snap [expr {$c + $x}]] [lay::snap [expr {$d + $y}]] $layer]
+}
+
+proc core::mid {rect axis} {
+    lassign $rect a b c d
+    if {$axis eq "x"} {return [lay::snap [expr {($a + $c) / 2.0}]]}
+    return [lay::snap [expr {($b + $d) / 2.0}]]
+}
+
+proc core::layer {rect} {
+    return [dict get {metal2 m2 metal3 m3 metal4 m4} [lindex $rect 4]]
+}
+
+# ---------------------------------------------------------------- cell
+
+proc draw_core {} {
+    variable core::gap
+    variable core::channel
+    variable core::vo_track
+    variable core::vref_track
+
+    draw_core_rf
+    draw_core_cf
+    draw_core_amp
+    lassign [core::size core_cf] cf_width cf_height
+    lassign [core::size core_amp] amp_width amp_height
+    lassign [core::size core_rf] rf_width rf_height
+
+    lay::begin core
+
+    # placement
+    # The array's right-hand vin pin faces the amplifier's vin pin, and its
+    # top-left vin pin sits under Rf's vin end, so vin has no bend.
+    set vin_amp [lindex [dict get [lay::ports core_amp] vin] 0]
+    set vin_cf  [lindex [dict get [lay::ports core_cf] vin] 1]
+    set cf_y [expr {[core::mid $vin_amp y] - [core::mid $vin_cf y]}]
+    set vin_rf [lindex [dict get [lay::ports core_rf] vin] 0]
+    set vin_top [lindex [dict get [lay::ports core_cf] vin] 0]
+    set rf_x 0.0
+    set cf_x [lay::snap [expr {[core::mid $vin_rf x] - [core::mid $vin_top x]}]]
+    set amp_x [expr {$cf_x + $cf_width + $gap}]
+    set rf_y [expr {$amp_height + $channel}]
+    core::place core_rf  $rf_x $rf_y
+    core::place core_cf  $cf_x $cf_y
+    core::place core_amp $amp_x 0.0
+    set vo_track [expr {$amp_height + $vo_track}]
+    set vref_track [expr {$amp_height + $vref_track}]
+
+    # vin: array to amplifier on m3, array up to Rf on m3
+    set a [core::port core_cf vin 1]
+    set b [core::port core_amp vin]
+    lay::hwire m3 [core::mid $b y] [lindex $a 0] [lindex $b 2] 1.0
+    set a [core::port core_cf vin 0]
+    set b [core::port core_rf vin]
+    set x [core::mid $b x]
+    lay::vwire m3 $x [lindex $a 1] [lindex $b 3] 1.0
+    lay::pin vin m3 [expr {$x - 0.5}] [expr {$rf_y - 3.0}] [expr {$x + 0.5}] [expr {$rf_y - 2.0}]
+
+    # vo: array and amplifier on an m4 riser in the gap, then the channel
+    # to Rf's vo end
+    set xo [expr {$cf_x + $cf_width + 2.0}]
+    set a [core::port core_cf vo]
+    set b [core::port core_amp vo]
+    set c [core::port core_rf vo]
+    # the array's vo pin already carries its own via to m4
+    lay::hwire m4 [core::mid $a y] [lindex $a 0] [expr {$xo + 0.5}] 1.0
+    lay::hwire m4 [core::mid $b y] [expr {$xo - 0.5}] [lindex $b 2] 1.0
+    lay::via [core::mid $b x] [core::mid $b y] m3 m4
+    lay::vwire m4 $xo [lindex $a 1] [expr {$vo_track + 0.5}] 1.0
+    lay::hwire m4 $vo_track [expr {$xo - 0.5}] [expr {[core::mid $c x] + 0.5}] 1.0
+    lay::vwire m3 [core::mid $c x] [expr {$vo_track - 0.5}] [lindex $c 3] 1.0
+    lay::via [core::mid $c x] $vo_track m3 m4
+    lay::pin vo m4 [expr {$xo - 0.5}] [expr {$vo_track - 6.0}] [expr {$xo + 0.5}] [expr {$vo_track - 5.0}]
+
+    # vref: Rf's replica end to the pair's gate along the channel
+    set a [core::port core_rf vref]
+    set b [core::port core_amp vref]
+    set xa [core::mid $a x]
+    set xb [core::mid $b x]
+    lay::vwire m3 $xa [expr {$vref_track - 0.4}] [lindex $a 3] 0.8
+    lay::via $xa $vref_track m3 m4
+    lay::hwire m4 $vref_track [expr {$xa - 0.4}] [expr {$xb + 0.4}] 0.8
+    lay::via $xb $vref_track m3 m4
+    lay::vwire m3 $xb [lindex $b 1] [expr {$vref_track + 0.4}] 0.8
+    lay::pin vref m3 [expr {$xa - 0.4}] [expr {$vref_track + 0.4}] [expr {$xa + 0.4}] [expr {$vref_track + 1.2}]
+
+    # vth: the tap's pin below its end of the row
+    set a [core::port core_rf vth]
+    set x [core::mid $a x]
+    lay::vwire m3 $x [expr {$rf_y - 3.0}] [lindex $a 3] 1.0
+    lay::pin vth m3 [expr {$x - 0.5}] [expr {$rf_y - 3.0}] [expr {$x + 0.5}] [expr {$rf_y - 2.0}]
+
+    # vss: array rail and row rail to the amplifier's rail, on m3
+    set rail [core::port core_amp vss]
+    set y [core::mid $rail y]
+    set xs [expr {$cf_x + $cf_width + $gap - 1.5}]
+    set xr [expr {$amp_x + $amp_width + 2.0}]
+    lay::hwire m2 $y [expr {$xs - 0.5}] [expr {$xr + 0.5}] 2.0
+    set a [core::port core_cf vss]
+    lay::hwire m3 [core::mid $a y] [lindex $a 2] [expr {$xs + 0.5}] 1.0
+    lay::vwire m3 $xs $y [core::mid $a y] 1.0
+    lay::via $xs $y m2 m3
+    set a [core::port core_rf vss]
+    lay::vwire m3 $xr $y [core::mid $a y] 1.0
+    lay::via $xr $y m2 m3
+    lay::via $xr [core::mid $a y] m2 m3
+    lay::pin vss m2 [expr {$xr - 0.5}] [expr {$y - 1.0}] [expr {$xr + 0.5}] [expr {$y + 1.0}]
+
+    # vdd: array rail to the amplifier's rail on an m5 riser in the gap
+    set rail [core::port core_amp vdd]
+    set y [core::mid $rail y]
+    set xd [expr {$cf_x + $cf_width + 4.5}]
+    lay::hwire m2 $y [expr {$xd - 1.0}] [lindex $rail 0] 2.0
+    set a [core::port core_cf vdd]
+    lay::hwire m3 [core::mid $a y] [lindex $a 2] [expr {$xd + 0.8}] 1.0
+    lay::vwire m5 $xd [expr {[core::mid $a y] - 0.8}] [expr {$y + 0.8}] 1.6
+    lay::via $xd [core::mid $a y] m3 m5
+    lay::via $xd $y m2 m5
+    lay::rect m3 [expr {$xd - 0.5}] [expr {$y - 0.5}] [expr {$xd + 0.5}] [expr {$y + 0.5}]
+    lay::pin vdd m2 [expr {$xd - 1.0}] [expr {$y - 1.0}] [expr {$xd}] [expr {$y + 1.0}]
+
+    # ib and the code pins
+    set a [core::port core_amp ib]
+    lay::pin ib m3 {*}[lrange $a 0 3]
+    for {set k 0} {$k < 5} {incr k} {
+        set a [core::port core_cf sel$k]
+        set x [core::mid $a x]
+        lay::vwire m2 $x 0.0 [lindex $a 3] 1.0
+        lay::pin sel$k m2 [expr {$x - 0.5}] 0.0 [expr {$x + 0.5}] 1.0
+    }
+
+    lay::finish core
+}
+
+# ---------------------------------------------------------------- run
+
+draw_core
+load core
+select top cell
+set errors [lay::drc_count]
+puts "core: Magic DRC errors $errors"
+if {$errors == 0} {
+    gds write [file join $lay::out core.gds]
+}
+quit -noprompt
