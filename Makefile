@@ -31,13 +31,19 @@ $(BUILD)/netlists/%.spice: xschem/%.sch
 # ---------------------------------------------------------------- layout
 # Magic exits 0 after a script error, so the GDS is removed first and must
 # be written again by the script's last step.
-layout: $(LAYOUT)
+# The simulation netlist is Magic's extraction with each transistor's
+# fingers merged back into one device.
+layout: $(LAYOUT) $(BUILD)/layout/core_sim.spice
 
 $(LAYOUT): layout/core.tcl layout/draw.tcl layout/core_rf.tcl layout/core_cf.tcl layout/core_amp.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) layout/core.tcl > $(BUILD)/layout.log 2>&1 || true
 	@test -s $@ || { tail -n 20 $(BUILD)/layout.log; echo "$@ was not written"; exit 1; }
+
+$(BUILD)/layout/core_sim.spice: $(LAYOUT) $(BUILD)/netlists/core.spice scripts/merge_fingers.tcl
+	signoff extract signoff/core.toml core
+	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/core.spice $@
 
 picture: doc/core_layout.png
 

@@ -14,14 +14,6 @@ namespace eval whole {
   variable istep   20e-6
   variable rest_tolerance 5e-3
   variable tail_delay 50e-9
-
-  # core devices whose noise the bench reports
-  variable noise_groups {
-    pair  {^onoise\.m\.x1\.xcore\.xm_pair_(in|ref)\.m[^.]*$}
-    sinks {^onoise\.m\.x1\.xcore\.xm_sink_(in|ref)\.m[^.]*$|^onoise_r\.x1\.xcore\.xr_deg_(in|ref)\[[0-9]+\]\.x0\.(rbody|rhead)$}
-    load  {^onoise\.m\.x1\.xcore\.xm_(load|pcas)_(in|ref)\.m[^.]*$}
-    rf    {^onoise_r\.x1\.xcore\.xr_f\[[0-9]+\]\.x0\.(rbody|rhead)$}
-  }
 }
 
 # ---------------------------------------------------------------- decks
@@ -206,6 +198,80 @@ proc whole::transient {folder name code temperature} {
 
 # Input-referred noise of groups of devices from the output noise of each
 # device that .noise prints, each scaled by the total's input-to-output ratio
+# ---------------------------------------------------------------- noise groups
+
+# Devices of the core by the nets on their terminals, so that schematic and
+# extracted netlists group alike: the pair by its gates on vin and vref,
+# the folding sinks by vbn with their degeneration on sdeg_in and sdeg_ref,
+# the loads and p cascodes by their ends on load_*, and Rf as every
+# res_high_po_5p73 strip reached from vin without passing vo.
+proc whole::device_groups {netlist} {
+  set groups [dict create pair {} sinks {} load {} rf {}]
+  set strips {}
+  set inside 0
+  foreach line [split $netlist \n] {
+    set words [string tolower [regexp -all -inline {\S+} $line]]
+    if {[lindex $words 0] eq ".subckt"} {set inside [expr {[lindex $words 1] eq "core"}]}
+    if {!$inside || ![string match x* [lindex $words 0]]} continue
+    set name [lindex $words 0]
+    if {[string match *fet* [lindex $words 5]]} {
+      lassign [lrange $words 1 4] drain gate source
+      set ends [list $drain $source]
+      if {$gate in {vin vref} && "tail" in $ends} {
+        dict lappend groups pair $name
+      } elseif {$gate eq "vbn" && ("fold_in" in $ends || "fold_ref" in $ends)} {
+        dict lappend groups sinks $name
+      } elseif {$gate in {mirror vbpc} && ("load_in" in $ends || "load_ref" in $ends)} {
+        dict lappend groups load $name
+      }
+    } elseif {[string match *res_high_po* [lindex $words 4]]} {
+      lassign [lrange $words 1 2] a b
+      if {$a in {sdeg_in sdeg_ref} || $b in {sdeg_in sdeg_ref}} {
+        dict lappend groups sinks $name
+      }
+      if {[string match *_5p73 [lindex $words 4]]} {
+        lappend strips [list $name $a $b]
+      }
+    }
+  }
+
+  # Rf strips, reached from vin
+  set reached {vin}
+  set found 1
+  while {$found} {
+    set found 0
+    foreach strip $strips {
+      lassign $strip name a b
+      if {$name in [dict get $groups rf]} continue
+      if {($a in $reached && $a ne "vo") || ($b in $reached && $b ne "vo")} {
+        dict lappend groups rf $name
+        foreach net [list $a $b] {
+          if {$net ni $reached} {lappend reached $net}
+        }
+        set found 1
+      }
+    }
+  }
+  if {"vo" ni $reached} {
+    error "no Rf strip reaches from vin to vo"
+  }
+  dict for {group names} $groups {
+    if {![llength $names]} {error "the core has no device of the group $group"}
+  }
+  return $groups
+}
+
+# Patterns of the noise output names of each group's devices
+proc whole::noise_patterns {groups} {
+  set patterns {}
+  dict for {group names} $groups {
+    set escaped [lmap name $names {regsub -all {\W} $name {\\&}}]
+    set alternatives [join $escaped |]
+    dict set patterns $group "^onoise\\.m\\.x1\\.xcore\\.($alternatives)\\.m\[^.\]*\$|^onoise_r\\.x1\\.xcore\\.($alternatives)\\.x0\\.(rbody|rhead)\$"
+  }
+  return $patterns
+}
+
 proc whole::noise_groups {log groups} {
   set values {}
   foreach line [split $log \n] {
@@ -260,7 +326,10 @@ proc whole::small_signal {folder name code temperature} {
       tail_vsd    $tail_vsd \
       cpu_small_s [bench::cpu_seconds $folder $name]
   }]
-  dict for {group noise} [noise_groups $log $::whole::noise_groups] {
+  set channel [open [bench::setting SIGNOFF_NETLIST]]
+  set patterns [noise_patterns [device_groups [read $channel]]]
+  close $channel
+  dict for {group noise} [noise_groups $log $patterns] {
     dict set figures noise_${group}_pa [expr {$noise * 1e12}]
   }
   return $figures

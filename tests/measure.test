@@ -236,23 +236,62 @@ proc noise_log {} {
   return $text
 }
 
+# the log's devices, grouped as device_groups would group a schematic
+set log_groups [whole::noise_patterns {
+  pair  {xm_pair_in xm_pair_ref}
+  sinks {xm_sink_in xr_deg_in[3]}
+  rf    {xr_f[12]}
+  load  {xm_load_in}
+}]
+
 test noise_groups_known {device totals add as powers, scaled to the input} -body {
-  set groups [whole::noise_groups [noise_log] [dict remove $whole::noise_groups load]]
+  set groups [whole::noise_groups [noise_log] [dict remove $log_groups load]]
   list [within [dict get $groups pair] 2.5e-13 1e-16] [within [dict get $groups sinks] 4e-13 1e-16] \
     [within [dict get $groups rf] 5e-13 1e-16]
 } -result {1 1 1}
 
 test noise_groups_empty {a group with no device in the log fails} -body {
-  whole::noise_groups [noise_log] $whole::noise_groups
+  whole::noise_groups [noise_log] $log_groups
 } -returnCodes error -match glob -result {*group load*}
 
 test noise_groups_garbled {a noise value that is not a number fails} -body {
-  whole::noise_groups [string map {3.0e-9 3.0x-9} [noise_log]] [dict remove $whole::noise_groups load]
+  whole::noise_groups [string map {3.0e-9 3.0x-9} [noise_log]] [dict remove $log_groups load]
 } -returnCodes error -match glob -result {*not a number*}
 
 test noise_groups_no_total {a log without the total output noise fails} -body {
-  whole::noise_groups [string map {onoise_spectrum other} [noise_log]] [dict remove $whole::noise_groups load]
+  whole::noise_groups [string map {onoise_spectrum other} [noise_log]] [dict remove $log_groups load]
 } -returnCodes error -match glob -result {*no total output noise*}
+
+# ---------------------------------------------------------------- noise groups of the core
+
+proc case_netlist {name} {
+  set channel [open [file join $::cases $name]]
+  set text [read $channel]
+  close $channel
+  return $text
+}
+
+test device_groups_schematic {schematic devices fall in their groups by their nets} -body {
+  whole::device_groups [case_netlist core_groups.spice]
+} -result {pair {xm_pair_in xm_pair_ref} sinks {xm_sink_in {xr_deg_in[0]}} load {xm_load_in xm_pcas_in} rf {{xr_f[0]} {xr_f[1]}}}
+
+test device_groups_extracted {numbered devices with swapped ends fall in the same groups} -body {
+  whole::device_groups [case_netlist core_groups_extracted.spice]
+} -result {pair {x0 x1} sinks {x3 x4} load x5 rf {x7 x6}}
+
+test device_groups_open_rf {an Rf that does not reach vo fails} -body {
+  whole::device_groups [string map {"X6 net_3_4 vo" "X6 net_3_4 vx"} [case_netlist core_groups_extracted.spice]]
+} -returnCodes error -result {no Rf strip reaches from vin to vo}
+
+test device_groups_missing {a core without a pair fails} -body {
+  whole::device_groups [string map {"vin fold_in" "vbn fold_in" "vref tail" "vbn tail"} [case_netlist core_groups_extracted.spice]]
+} -returnCodes error -result {the core has no device of the group pair}
+
+test noise_patterns_names {the patterns take a bracketed name literally} -body {
+  set pattern [dict get [whole::noise_patterns {rf {{xr_f[12]}}}] rf]
+  list [regexp $pattern {onoise_r.x1.xcore.xr_f[12].x0.rbody}] [regexp $pattern {onoise_r.x1.xcore.xr_f1.x0.rbody}] \
+    [regexp $pattern {onoise_r.x1.xcore.xr_f[12].x0.rbody_thermal}]
+} -result {1 0 0}
 
 # ---------------------------------------------------------------- CPU time
 
