@@ -12,10 +12,10 @@ namespace eval core_rf {
     variable rf_units    46
     variable rp_units    47
 
-    # m2 jumper tracks, offset from the terminal pad's centre toward the
-    # strip (inner) or the ring (outer)
-    variable track       0.52
-    variable bar         0.6
+    # jumper tracks, offset from the terminal pad's centre toward the strip
+    # (inner) or the ring (outer)
+    variable track       0.65
+    variable bar         0.3
     variable cuts        {-2.0 -1.0 0.0 1.0 2.0}
 
     # vss rail about the ring's lower side, port wires down to the cell's edge
@@ -48,24 +48,24 @@ proc core_rf::track_y {pad which middle} {
     return [expr {$y + $toward_ring * $track}]
 }
 
-# via1 row on a pad at height y
-proc core_rf::cuts {x y} {
+# contacts on a pad at height y, from m1 up to the jumper's layer
+proc core_rf::cuts {x y layer} {
     variable cuts
     foreach dx $cuts {
-        lay::via [expr {$x + $dx}] $y m1 m2
+        lay::via [expr {$x + $dx}] $y m1 $layer
     }
 }
 
-# m2 jumper between two pads, on a track at height y
-proc core_rf::jumper {left right y} {
+# jumper between two pads, on a track at height y
+proc core_rf::jumper {left right y layer} {
     variable cuts
     variable bar
     set x1 [lindex [centre $left] 0]
     set x2 [lindex [centre $right] 0]
-    cuts $x1 $y
-    cuts $x2 $y
+    cuts $x1 $y $layer
+    cuts $x2 $y $layer
     set reach [expr {[lindex $cuts end] + 0.15}]
-    lay::hwire m2 $y [expr {$x1 - $reach}] [expr {$x2 + $reach}] $bar
+    lay::hwire $layer $y [expr {$x1 - $reach}] [expr {$x2 + $reach}] $bar
 }
 
 # A port: via stacks on the pad at height y, an m3 wire down to the cell's
@@ -137,9 +137,10 @@ proc draw_core_rf {} {
     }
 
     # Rf jumpers
-    # Rf jumps on the outer track at the top and the inner one at the
-    # bottom, the replica the other way round, so each crosses the other's
-    # pads without a contact.
+    # At each end one string jumps on m2 and the other on m3, on tracks at
+    # opposite edges of the pads. Two m2 jumpers side by side over the same
+    # pads put 3.3 fF between neighbouring Rf and replica nodes, which kicked
+    # the tap up by 5 % of the step as vo rose.
     set top_outer [core_rf::track_y [lindex $top 1] outer $row_y]
     set top_inner [core_rf::track_y [lindex $top 1] inner $row_y]
     set bottom_outer [core_rf::track_y [lindex $bottom 1] outer $row_y]
@@ -148,9 +149,9 @@ proc draw_core_rf {} {
         set left [core_rf::rf_strip $k]
         set right [core_rf::rf_strip [expr {$k + 1}]]
         if {$k % 2 == 0} {
-            core_rf::jumper [lindex $top $left] [lindex $top $right] $top_outer
+            core_rf::jumper [lindex $top $left] [lindex $top $right] $top_outer m2
         } else {
-            core_rf::jumper [lindex $bottom $left] [lindex $bottom $right] $bottom_inner
+            core_rf::jumper [lindex $bottom $left] [lindex $bottom $right] $bottom_inner m3
         }
     }
 
@@ -161,12 +162,12 @@ proc draw_core_rf {} {
         set left [core_rf::replica_strip $k]
         set right [core_rf::replica_strip [expr {$k + 1}]]
         if {$k % 2 == 0} {
-            core_rf::jumper [lindex $bottom $left] [lindex $bottom $right] $bottom_outer
+            core_rf::jumper [lindex $bottom $left] [lindex $bottom $right] $bottom_outer m2
         } else {
-            core_rf::jumper [lindex $top $left] [lindex $top $right] $top_inner
+            core_rf::jumper [lindex $top $left] [lindex $top $right] $top_inner m3
         }
     }
-    core_rf::jumper [lindex [dict get $half rtop] 0] [lindex $top [core_rf::replica_strip 0]] $top_inner
+    core_rf::jumper [lindex [dict get $half rtop] 0] [lindex $top [core_rf::replica_strip 0]] $top_inner m3
 
     # vss rail
     set rail_y1 [expr {$by1 - $core_rf::rail_below}]
