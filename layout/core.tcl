@@ -60,12 +60,21 @@ proc core::layer {rect} {
     return [dict get {metal2 m2 metal3 m3 metal4 m4} [lindex $rect 4]]
 }
 
-# an m3 wire's end on a port pad of another metal
-proc core::land {rect} {
+# An m3 riser from y up into a port pad at the resistor row's lower edge.
+# A pad on another metal is reached on that metal from the row's edge, since
+# the row may keep grounded m3 under it.
+proc core::rise {rect y width} {
+    set x [mid $rect x]
     set layer [layer $rect]
-    if {$layer ne "m3"} {
-        lay::via [mid $rect x] [mid $rect y] m3 $layer
+    set top [lindex $rect 3]
+    if {$layer eq "m3"} {
+        lay::vwire m3 $x $y $top $width
+        return
     }
+    set turn [expr {[lindex $rect 1] - 1.0}]
+    lay::vwire m3 $x $y [expr {$turn + 0.5}] $width
+    lay::via $x $turn m3 $layer
+    lay::vwire $layer $x [expr {$turn - 0.5}] $top $width
 }
 
 # ---------------------------------------------------------------- cell
@@ -110,8 +119,7 @@ proc draw_core {} {
     set a [core::port core_cf vin 0]
     set b [core::port core_rf vin]
     set x [core::mid $b x]
-    lay::vwire m3 $x [lindex $a 1] [lindex $b 3] 1.0
-    core::land $b
+    core::rise $b [lindex $a 1] 1.0
     lay::pin vin m3 [expr {$x - 0.5}] [expr {$rf_y - 3.0}] [expr {$x + 0.5}] [expr {$rf_y - 2.0}]
 
     # vo: array and amplifier on an m4 riser in the gap, then the channel
@@ -126,8 +134,7 @@ proc draw_core {} {
     lay::via [core::mid $b x] [core::mid $b y] m3 m4
     lay::vwire m4 $xo [lindex $a 1] [expr {$vo_track + 0.5}] 1.0
     lay::hwire m4 $vo_track [expr {$xo - 0.5}] [expr {[core::mid $c x] + 0.5}] 1.0
-    lay::vwire m3 [core::mid $c x] [expr {$vo_track - 0.5}] [lindex $c 3] 1.0
-    core::land $c
+    core::rise $c [expr {$vo_track - 0.5}] 1.0
     lay::via [core::mid $c x] $vo_track m3 m4
     lay::pin vo m4 [expr {$xo - 0.5}] [expr {$vo_track - 6.0}] [expr {$xo + 0.5}] [expr {$vo_track - 5.0}]
 
@@ -136,8 +143,7 @@ proc draw_core {} {
     set b [core::port core_amp vref]
     set xa [core::mid $a x]
     set xb [core::mid $b x]
-    lay::vwire m3 $xa [expr {$vref_track - 0.4}] [lindex $a 3] 0.8
-    core::land $a
+    core::rise $a [expr {$vref_track - 0.4}] 0.8
     lay::via $xa $vref_track m3 m4
     lay::hwire m4 $vref_track [expr {$xa - 0.4}] [expr {$xb + 0.4}] 0.8
     lay::via $xb $vref_track m3 m4
@@ -147,8 +153,7 @@ proc draw_core {} {
     # vth: the tap's pin below its end of the row
     set a [core::port core_rf vth]
     set x [core::mid $a x]
-    lay::vwire m3 $x [expr {$rf_y - 3.0}] [lindex $a 3] 1.0
-    core::land $a
+    core::rise $a [expr {$rf_y - 3.0}] 1.0
     lay::pin vth m3 [expr {$x - 0.5}] [expr {$rf_y - 3.0}] [expr {$x + 0.5}] [expr {$rf_y - 2.0}]
 
     # vss: array rail and row rail to the amplifier's rail, on m3
