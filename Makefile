@@ -42,7 +42,7 @@ $(LAYOUT): layout/core.tcl layout/draw.tcl layout/core_rf.tcl layout/core_cf.tcl
 	@test -s $@ || { tail -n 20 $(BUILD)/layout.log; echo "$@ was not written"; exit 1; }
 
 $(BUILD)/layout/core_sim.spice: $(LAYOUT) $(BUILD)/netlists/core.spice scripts/merge_fingers.tcl
-	signoff extract signoff/core.toml core
+	signoff extract layout/extract.toml core
 	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/core.spice $@
 
 picture: doc/core_layout.png

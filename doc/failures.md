@@ -70,3 +70,25 @@ from the block benches of benches/crossings.toml, on the schematic.
 
 The cross-coupled MIM capacitors of section 2 were removed with the native input
 stage, which no longer needs them.
+
+## 6. Drawn core
+
+The failures below were met while the core was drawn in Magic and its
+extraction was put under the whole circuit. The figures come from
+`signoff sim signoff/hilq.toml whole --corner tt` on the extracted core and
+from `signoff extract` of the core's layout.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| No transistor was placed and every saved cell came back empty | Saving a cell under a path renames it in Magic 8.3, so getcell could no longer find it | The cell's folder is set with `cellname filepath` and the save takes no argument (layout/draw.tcl) |
+| LVS found the input pair at half its width | Each half of the common-centroid pair was drawn at W = 100 with four cells in all | Eight cells of W = 100, two rows of ABBA over BAAB |
+| One whole transient took 320 CPU-seconds instead of 60 | Magic extracts every finger as a device of its own, 489 MOSFETs in the core against 46 | scripts/merge_fingers.tcl merges each transistor's parallel fingers into one device of the summed width with nf fingers, as the schematic writes it, and signoff judges that netlist against the schematic |
+| The noise contributions could not be grouped | Extracted devices are numbered, not named | The whole bench groups the core's devices by the nets on their terminals |
+| With the extracted core the calibration kept a code whose step overshot by 9.2 % at tt with 1 pF (3.2 % on the schematic), and its trial did not cross | Rf and the replica string, interleaved strip by strip, had 109 to 173 fF between them, 2 to 3.3 fF between neighbouring nodes, mostly from series jumpers that crossed over the other string's pads and ran beside its jumpers. As vo rose, the coupling kicked the tap up by 5 % of the step and loaded the feedback path. With the coupling capacitors taken out of the netlist, the same layout gave 3.2 % | Each strip in a guard ring of its own, with grounded m1 on the shared ring sides between neighbouring pads, and the jumpers outside the rings on separate metals over grounded patches where they cross. The coupling is now 16 fF in all and at most 0.2 fF per pair, and Rf has about 290 fF to ground, which the calibration absorbs |
+| vin was shorted to vss in the top cell | The riser to Rf's vin pad ran on m3 through the grounded m3 patch under that pad | Risers reach each port of the row on the port's own metal |
+| Switching the injector's copy and sink together, tried against the kick, failed the trial agreement row (−1.74 % at tt with 1 pF) | The trial then no longer has the loop that the step sees | Not kept; the shielded row removed the kick instead |
+
+The capacitor array's top-plate routing runs over the vo plate and adds 3.3 to
+23.4 fF from each group's top plate to vo, so the group weights are 23 % (g0)
+to 10 % (g4) above binary. Each group still exceeds the sum of the groups below
+it, so the code remains monotonic, and the calibration absorbs the rest.
