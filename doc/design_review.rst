@@ -279,3 +279,68 @@ The planted fault fixed_cf_small (tests/faults/fixed_cf_small.patch) draws the
 fixed feedback capacitor 5.51 um square instead of 8.51 um. The stability row
 catches it: the loop-gain margin at code 0 falls to between 18.2 and 30.1
 degrees, under 30 degrees in 9 of the 10 cases.
+
+4. The drawn core
+=================
+
+The core was drawn and its extraction put under the whole circuit, and the
+cases below were found and repaired. Figures after the fix come from `signoff
+run signoff/hilq.toml` of 2026-12-23 at revision 2205383 and from `signoff run
+signoff/core.toml` at revision 31f204b, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - Rf and the replica string, interleaved strip by strip with jumpers that
+       crossed each other's pads, shared 109 to 173 fF. At tt with 1 pF the
+       tap rose by 5 % of the step as vo rose, and the search kept a code
+       whose step overshot by 9.2 %.
+     - high
+     - A guard ring for each strip with grounded m1 between neighbouring pads,
+       and the jumpers outside the rings on separate metals. The strings now
+       share 16 fF in all.
+     - Rows overshoot and trial_agreement on the extracted core: 2.76 to
+       4.37 % and −0.09 to +0.23 %.
+   * - 24
+     - Rf's strips carry about 290 fF to ground, so the feedback at code 0 is
+       about 17 fF lower than on the schematic and the loop lags more; the
+       bandwidth with 3 pF falls by 9 to 21 MHz.
+     - medium
+     - None needed: the calibration takes 3 to 6 codes more. The stretch
+       bandwidth row keeps 0.4 MHz at ff_hot.
+     - Rows bw and bw_stretch: 28.4 to 60.1 MHz. The whole bench prints the
+       code-0 feedback capacitance (cf0_ff) beside the codes.
+   * - 25
+     - Magic extracts each finger as a device of its own, 489 MOSFETs in the
+       core, and one whole transient took 320 CPU-seconds against a budget of
+       150.
+     - medium
+     - The parallel fingers are merged into one device with nf fingers, which
+       signoff matches against the schematic before it simulates it.
+     - tests/merge.test; whole runs of 81 to 98 CPU-seconds.
+   * - 26
+     - The whole bench grouped the core's noise by device name, which the
+       extraction numbers.
+     - low
+     - Groups by the nets on each device's terminals.
+     - tests/measure.test, cases core_groups and core_groups_extracted.
+   * - 27
+     - The capacitor array's top-plate tracks run over the vo plate and add 3
+       to 23 fF from each group's top plate to vo, 10 to 23 % of its weight.
+     - low
+     - None: each group still exceeds the sum of those below it, so the code
+       stays monotonic.
+     - Codes in the whole bench rise with the photodiode at every corner.
+
+The planted layout fault vref_via_dropped (tests/faults/vref_via_dropped.patch)
+drops the via that takes vref to the input pair, and the core's LVS catches it.
+The planted fault fixed_cf_small now draws the fixed capacitor 5.51 um square in
+the layout as in the schematic, and the stability row catches it on the
+extraction.

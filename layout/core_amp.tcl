@@ -154,6 +154,34 @@ proc amp::centre {rect} {
     return [expr {([lindex $rect 0] + [lindex $rect 2]) / 2.0}]
 }
 
+# An ABBA cascode row from height y_row: sources of the A and B cells, then
+# their drains, on m2 bars step apart and dropped to the four m3 trunks, and
+# every gate to the bias trunk at x_gate, down to its line at y_gate.
+# Returns the cells, their height and the four bar heights.
+proc amp::cascode_quad {prefix gencell params y_row step trunks x_gate y_gate} {
+    lassign [size $gencell $params] w h
+    set yc [expr {$y_row + $h / 2.0}]
+    lassign [quad $prefix $gencell $params $yc] g a_cells b_cells a b
+
+    set heights {}
+    foreach k {-1.5 -0.5 0.5 1.5} {lappend heights [expr {$yc + $k * $step}]}
+    foreach cells [list $a_cells $b_cells $a_cells $b_cells] parity {even even odd odd} \
+        y $heights x $trunks {
+        bar $cells $parity $y 1.0 $a $b
+        lay::via $x $y m2 m3
+    }
+
+    set ys {}
+    foreach side {gtop gbot} {
+        set y [gatebar $g $side "" $x_gate]
+        lay::via $x_gate $y m1 m3
+        lappend ys $y
+    }
+    lay::vwire m3 $x_gate $y_gate [lindex $ys 0] 0.6
+    lay::via $x_gate $y_gate m2 m3
+    return [list $g $h $heights]
+}
+
 # contacts from a guard ring's li up to a metal
 proc amp::tie {x y to} {
     lay::via $x $y li $to
@@ -347,36 +375,12 @@ proc amp::draw_ncas {} {
     variable y_fold_ref
     variable y_ncas_bars
 
-    lassign [size $nfet $ncas] w h
-    set yc [expr {$y_ncas + $h / 2.0}]
-    lassign [quad xm_ncas $nfet $ncas $yc] g a_cells b_cells a b
-
     # sources on the fold trunks, drains on vo and mirror
-    set y_in  [expr {$yc - 1.725}]
-    set y_ref [expr {$yc - 0.575}]
-    set y_vo  [expr {$yc + 0.575}]
-    set y_mir [expr {$yc + 1.725}]
-    set y_ncas_bars [list $y_vo $y_mir]
-    bar $a_cells even $y_in  1.0 $a $b
-    bar $b_cells even $y_ref 1.0 $a $b
-    bar $a_cells odd  $y_vo  1.0 $a $b
-    bar $b_cells odd  $y_mir 1.0 $a $b
-    lay::via $x_fold_in  $y_in  m2 m3
-    lay::via $x_fold_ref $y_ref m2 m3
-    lay::via $x_vo       $y_vo  m2 m3
-    lay::via $x_mirror   $y_mir m2 m3
+    lassign [cascode_quad xm_ncas $nfet $ncas $y_ncas 1.15 \
+        [list $x_fold_in $x_fold_ref $x_vo $x_mirror] $x_vbnc $y_vbnc] g h heights
+    set y_ncas_bars [lrange $heights 2 3]
     lay::via $x_fold_in  $y_fold_in  m2 m3
     lay::via $x_fold_ref $y_fold_ref m2 m3
-
-    # gates to the vbnc trunk, down to its line
-    set ys {}
-    foreach side {gtop gbot} {
-        set y [gatebar $g $side "" $x_vbnc]
-        lay::via $x_vbnc $y m1 m3
-        lappend ys $y
-    }
-    lay::vwire m3 $x_vbnc $y_vbnc [lindex $ys 0] 0.6
-    lay::via $x_vbnc $y_vbnc m2 m3
 
     # ring foot and the vss trunk
     set x [expr {[lindex [box [lindex $g 0]] 0] + 0.5}]
@@ -517,34 +521,10 @@ proc amp::draw_pcas {} {
     variable y_vbpc
     variable y_pcas_bars
 
-    lassign [size $pfet $pcas] w h
-    set yc [expr {$y_pcas + $h / 2.0}]
-    lassign [quad xm_pcas $pfet $pcas $yc] g a_cells b_cells a b
-
     # sources on the load trunks, drains on vo and mirror
-    set y_lin  [expr {$yc - 2.7}]
-    set y_lref [expr {$yc - 0.9}]
-    set y_vo   [expr {$yc + 0.9}]
-    set y_mir  [expr {$yc + 2.7}]
-    set y_pcas_bars [list $y_lin $y_lref $y_vo]
-    bar $a_cells even $y_lin  1.0 $a $b
-    bar $b_cells even $y_lref 1.0 $a $b
-    bar $a_cells odd  $y_vo   1.0 $a $b
-    bar $b_cells odd  $y_mir  1.0 $a $b
-    lay::via $x_load_in  $y_lin  m2 m3
-    lay::via $x_load_ref $y_lref m2 m3
-    lay::via $x_vo       $y_vo   m2 m3
-    lay::via $x_mirror   $y_mir  m2 m3
-
-    # gates to the vbpc trunk, down to its line
-    set ys {}
-    foreach side {gtop gbot} {
-        set y [gatebar $g $side "" $x_vbpc]
-        lay::via $x_vbpc $y m1 m3
-        lappend ys $y
-    }
-    lay::vwire m3 $x_vbpc $y_vbpc [lindex $ys 0] 0.6
-    lay::via $x_vbpc $y_vbpc m2 m3
+    lassign [cascode_quad xm_pcas $pfet $pcas $y_pcas 1.8 \
+        [list $x_load_in $x_load_ref $x_vo $x_mirror] $x_vbpc $y_vbpc] g h heights
+    set y_pcas_bars [lrange $heights 0 2]
 
     # body on the vdd trunks
     foreach x [list $x_vdd_in $x_vdd_ref] {

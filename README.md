@@ -57,73 +57,96 @@ corners.
 
 ## 2. Results
 
-Every figure below is from the schematic netlists of the five leaf cells with
-their junction areas and estimated wire loads, simulated with the calibration
-logic co-simulated in Icarus and reset released at the end of the 200 ns supply
-ramp. The run that made them is `signoff run signoff/hilq.toml` of 2026-12-23
-at revision 21e0d55; the extracted core is not drawn yet, so no figure comes
-from a layout. The table gives each row at each corner for the 1 pF and 3 pF
-photodiodes.
+The core is drawn in Magic (section 5), and every figure below comes from its
+extracted layout, with the bias, injector, comparator and buffer simulated
+from their schematics with junction areas and estimated wire loads. The
+calibration logic is co-simulated in Icarus and reset is released at the end of
+the 200 ns supply ramp. The run that made them is `signoff run
+signoff/hilq.toml` of 2026-12-23 at revision 2205383, which ended in SIGNOFF
+OPEN with only the model, logic and flow rows open. signoff reports each row as
+met on the schematic, because the four blocks other than the core have no
+layout; the specification draws the core alone. The table gives each row at
+each corner for the 1 pF and 3 pF photodiodes.
 
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | Midband transimpedance | dBOhm | 84 to 88 | 86.3 / 86.3 | 87.1 / 87.1 | 87.6 / 87.6 | 84.7 / 84.7 | 87.6 / 87.6 |
-| Bandwidth (−3 dB) | MHz | ≥ 20 (stretch 28 at 3 pF) | 62.7 / 45.5 | 60.8 / 42.9 | 51.3 / 36.6 | 87.7 / 58.5 | 50.7 / 35.8 |
-| Step overshoot at vout | % | ≤ 10 | 2.80 / 3.88 | 3.45 / 3.07 | 3.26 / 3.45 | 3.78 / 3.86 | 3.35 / 3.31 |
+| Bandwidth (−3 dB) | MHz | ≥ 20 (stretch 28 at 3 pF) | 46.9 / 35.4 | 40.7 / 33.4 | 35.0 / 29.0 | 60.1 / 43.4 | 34.6 / 28.4 |
+| Step overshoot at vout | % | ≤ 10 | 4.37 / 4.34 | 3.08 / 3.65 | 2.76 / 3.92 | 4.26 / 3.69 | 2.88 / 3.91 |
 | Calibration time | us | ≤ 2 | 1.72 / 1.72 | 1.72 / 1.72 | 1.72 / 1.72 | 1.72 / 1.72 | 1.72 / 1.72 |
-| Input noise at 10 MHz, 3 pF | pA/rtHz | ≤ 3 (stretch 2) | 1.48 | 1.15 | 1.58 | 1.33 | 1.62 |
-| Output step per 20 uA | kOhm | 15.85 to 25.12 | 20.61 / 20.61 | 22.89 / 22.89 | 24.07 / 24.07 | 17.22 / 17.22 | 24.07 / 24.07 |
-| Start-up after the supply ramp | us | ≤ 1 | 0.46 / 0.48 | 0.49 / 0.51 | 0.49 / 0.51 | 0.43 / 0.45 | 0.47 / 0.50 |
-| Loop-gain phase margin at code 0 | deg | ≥ 30 | 60.5 / 51.6 | 76.4 / 62.0 | 67.2 / 55.6 | 54.7 / 48.8 | 66.0 / 55.8 |
-| Overshoot, code held across temperature | % | ≤ 10 | 1.64 / 2.56 | 5.59 / 5.10 | 1.67 / 1.76 | 7.02 / 6.45 | 1.65 / 1.61 |
-| Bandwidth, code held across temperature | MHz | ≥ 20 | 64.1 / 47.5 | 57.1 / 39.5 | 53.9 / 39.3 | 81.1 / 52.8 | 53.4 / 38.4 |
-| Tap less settled vo, every trial | % of step | 3.8 to 4.8 | 4.41 / 4.41 | 4.29 / 4.29 | 4.39 / 4.39 | 4.45 / 4.45 | 4.36 / 4.36 |
-| Copy over sink current, every trial | | 0.99 to 1.01 | 1.0002 / 1.0002 | 1.0009 / 1.0009 | 1.0006 / 1.0006 | 1.0001 / 1.0001 | 0.9995 / 0.9994 |
-| Chosen code's trial overshoot less its step overshoot, at vo | % of step | −0.5 to 0.5 | 0.06 / 0.03 | 0.22 / 0.15 | 0.38 / 0.26 | −0.07 / −0.09 | 0.07 / 0.01 |
+| Input noise at 10 MHz, 3 pF | pA/rtHz | ≤ 3 (stretch 2) | 1.52 | 1.19 | 1.63 | 1.37 | 1.68 |
+| Output step per 20 uA | kOhm | 15.85 to 25.12 | 20.61 / 20.61 | 22.89 / 22.89 | 24.07 / 24.07 | 17.22 / 17.22 | 24.08 / 24.08 |
+| Start-up after the supply ramp | us | ≤ 1 | 0.49 / 0.51 | 0.52 / 0.54 | 0.52 / 0.54 | 0.46 / 0.48 | 0.50 / 0.53 |
+| Loop-gain phase margin at code 0 | deg | ≥ 30 | 65.3 / 49.0 | 87.0 / 62.3 | 73.4 / 53.7 | 58.5 / 45.5 | 70.9 / 53.3 |
+| Overshoot, code held across temperature | % | ≤ 10 | 3.29 / 3.11 | 4.52 / 5.48 | 1.68 / 2.35 | 6.71 / 6.05 | 1.70 / 2.28 |
+| Bandwidth, code held across temperature | MHz | ≥ 20 | 48.2 / 36.8 | 38.6 / 31.0 | 36.6 / 30.9 | 56.4 / 39.8 | 36.3 / 30.3 |
+| Tap less settled vo, every trial | % of step | 3.8 to 4.8 | 4.41 / 4.41 | 4.29 / 4.29 | 4.39 / 4.39 | 4.44 / 4.44 | 4.36 / 4.35 |
+| Copy over sink current, every trial | | 0.99 to 1.01 | 1.0002 / 1.0002 | 1.0009 / 1.0009 | 1.0006 / 1.0006 | 1.0001 / 1.0001 | 0.9995 / 0.9993 |
+| Chosen code's trial overshoot less its step overshoot, at vo | % of step | −0.5 to 0.5 | 0.03 / 0.01 | 0.12 / 0.11 | 0.23 / 0.20 | −0.09 / −0.08 | 0.01 / −0.01 |
 
 Each cell gives the 1 pF figure, then the 3 pF one. The last three rows are the
 project's own, and they show that every trial measures the loop that operation
 uses. Mismatch was run at tt with 8 fixed seeds for each photodiode: the
-bandwidth stays between 45.3 and 68.9 MHz and the overshoot at most 5.0 %. Over
+bandwidth stays between 32.9 and 47.5 MHz and the overshoot at most 4.9 %. Over
 30 fixed seeds at tt the comparator's offset, mean ± 3 sigma, spans −6.8 to
-+6.6 mV (limit ±10 mV). The supply current at tt is 1.67 mA with the injector
-off. One whole run, transient with the logic and then .ac and .noise, took 69
-to 75 CPU-seconds at each corner (budget 150).
++6.6 mV (limit ±10 mV, schematic). The supply current at tt is 1.67 mA with the
+injector off. One whole run, transient with the logic and then .ac and .noise,
+took 81 to 98 CPU-seconds at each corner (budget 150).
 
 The phase margin is that of the loop gain, measured by Tian's two injections at
 the input pair's gate, which benches/loop.tcl inserts in a copy of the core's
 netlist. The closed-loop Q at code 0 is printed beside it, with the margin that
 a two-pole loop of that Q would have, as in the first reference. They are given
-below.
+below, from the same run.
 
 | Corner | Q, 1 pF / 3 pF | Two-pole margin from Q (deg) | Loop-gain margin (deg) | Crossover (MHz) |
 |---|---|---|---|---|
-| tt | 0.98 / 1.14 | 52.8 / 46.5 | 60.5 / 51.6 | 90.6 / 53.5 |
-| ss_cold | 0.82 / 1.00 | 59.6 / 51.8 | 76.4 / 62.0 | 115.7 / 58.6 |
-| ss_hot | 0.91 / 1.08 | 55.4 / 48.6 | 67.2 / 55.6 | 79.1 / 45.3 |
-| ff_cold | 1.03 / 1.19 | 50.5 / 45.0 | 54.7 / 48.8 | 110.8 / 66.4 |
-| ff_hot | 0.92 / 1.07 | 55.2 / 49.1 | 66.0 / 55.8 | 74.7 / 43.4 |
+| tt | 1.17 / 1.36 | 45.6 / 40.1 | 65.3 / 49.0 | 66.8 / 41.8 |
+| ss_cold | 0.97 / 1.17 | 52.9 / 45.6 | 87.0 / 62.3 | 100.1 / 45.6 |
+| ss_hot | 1.08 / 1.27 | 48.7 / 42.6 | 73.4 / 53.7 | 60.2 / 35.7 |
+| ff_cold | 1.26 / 1.44 | 42.7 / 38.1 | 58.5 / 45.5 | 79.8 / 51.2 |
+| ff_hot | 1.09 / 1.26 | 48.5 / 42.9 | 70.9 / 53.3 | 55.9 / 34.2 |
 
-The calibrated codes and the core's figures at each corner are given below, for
-the 1 pF and 3 pF photodiodes. The code rises with the photodiode capacitance by
-3 or 4 codes at every corner.
+The calibration absorbs the feedback wiring. The whole bench measures the
+feedback capacitance at code 0, from vo into vin with vin held and vo driven at
+1 MHz, and the table below gives it with the chosen codes for the core's
+schematic, which carries no wire loads, and for its extraction. The schematic
+figures come from `signoff sim signoff/hilq.toml whole --schematic --samples 0`
+at the same revision. Rf's 46 strips carry about 290 fF to ground along their
+length, and a distributed RC of that kind acts as a negative feedback
+capacitance, which the wiring added between vin and vo only partly offsets. The
+extraction therefore starts about 17 fF lower and its loop lags more at high
+frequency. The search answers with 3 to 6 codes more, and the calibrated
+overshoot stays between 2.8 and 4.4 %.
+
+| Corner | Code-0 feedback capacitance, schematic / extracted (fF) | Code with 1 pF, schematic / extracted | Code with 3 pF, schematic / extracted | Bandwidth with 3 pF, schematic / extracted (MHz) |
+|---|---|---|---|---|
+| tt | 108.3 / 91.1 | 1 / 5 | 4 / 9 | 50.7 / 35.4 |
+| ss_cold | 121.0 / 104.3 | 0 / 4 | 2 / 6 | 49.5 / 33.4 |
+| ss_hot | 120.4 / 103.3 | 1 / 5 | 4 / 7 | 38.4 / 29.0 |
+| ff_cold | 96.9 / 79.2 | 1 / 6 | 5 / 11 | 64.1 / 43.4 |
+| ff_hot | 120.6 / 103.9 | 1 / 5 | 3 / 7 | 40.6 / 28.4 |
+
+The core's figures at each corner are given below, from the extracted run.
+The code rises with the photodiode capacitance by 2 to 5 codes at every
+corner.
 
 | Corner | Code | Pair gm seen at vin (mS) | Rf (kOhm) | Buffer gain | vout at rest (V) | Tail Vsd (V) |
 |---|---|---|---|---|---|---|
-| tt | 3 / 6 | 3.84 | 21.46 | 0.969 | 0.275 | 0.60 |
-| ss_cold | 1 / 4 | 4.74 | 23.74 | 0.967 | 0.204 | 0.30 |
-| ss_hot | 2 / 5 | 3.51 | 25.06 | 0.967 | 0.281 | 0.50 |
-| ff_cold | 3 / 7 | 4.32 | 17.93 | 0.970 | 0.261 | 0.68 |
-| ff_hot | 2 / 5 | 2.92 | 25.15 | 0.968 | 0.335 | 0.68 |
+| tt | 5 / 9 | 3.85 | 21.46 | 0.969 | 0.275 | 0.60 |
+| ss_cold | 4 / 6 | 4.76 | 23.74 | 0.967 | 0.204 | 0.31 |
+| ss_hot | 5 / 7 | 3.53 | 25.06 | 0.967 | 0.281 | 0.50 |
+| ff_cold | 6 / 11 | 4.34 | 17.93 | 0.970 | 0.261 | 0.68 |
+| ff_hot | 5 / 7 | 2.93 | 25.15 | 0.968 | 0.335 | 0.69 |
 
-The noise at 10 MHz with 3 pF splits as below, each term referred to the input.
-Rf dominates at every corner now that the folding sinks are degenerated.
+The noise at 10 MHz with 3 pF splits as below, each term referred to the input
+(pA/rtHz, extracted core). Rf dominates at every corner.
 
 | Corner | Total | Rf | Input pair | Folding sinks and their resistors | PMOS load and cascode |
 |---|---|---|---|---|---|
-| tt | 1.48 | 0.89 | 0.53 | 0.49 | 0.32 |
-| ss_hot | 1.58 | 0.90 | 0.64 | 0.54 | 0.36 |
-| ff_hot | 1.62 | 0.90 | 0.66 | 0.56 | 0.37 |
+| tt | 1.52 | 0.89 | 0.57 | 0.51 | 0.34 |
+| ss_hot | 1.63 | 0.91 | 0.67 | 0.57 | 0.38 |
+| ff_hot | 1.68 | 0.90 | 0.70 | 0.59 | 0.39 |
 
 ## 3. Threshold
 
@@ -133,21 +156,21 @@ effective trip point, which is its static offset plus the overdrive that a
 on the comparator alone. The table below gives, at each corner, the settled
 margin of the tap, the trip point and the threshold that the search works to,
 as shares of the 20 uA step, beside the overshoot that the kept code shows at vo
-in its trial.
+in its trial, from the extracted run of section 2.
 
 | Corner | Step (mV) | Tap less settled vo (%) | Trip point (mV) | Trip point (%) | Effective threshold (%) | Kept code's trial overshoot at vo, 1 pF / 3 pF (%) |
 |---|---|---|---|---|---|---|
-| tt | 423 | 4.41 | 1.88 | 0.44 | 4.85 | 3.03 / 4.01 |
-| ss_cold | 461 | 4.29 | 1.72 | 0.37 | 4.66 | 3.80 / 3.27 |
-| ss_hot | 493 | 4.39 | 1.84 | 0.37 | 4.76 | 3.79 / 3.78 |
-| ff_cold | 353 | 4.45 | 1.81 | 0.51 | 4.96 | 4.04 / 3.91 |
-| ff_hot | 494 | 4.36 | 1.81 | 0.37 | 4.73 | 3.57 / 3.39 |
+| tt | 423 | 4.41 | 1.88 | 0.44 | 4.85 | 4.50 / 4.41 |
+| ss_cold | 461 | 4.29 | 1.72 | 0.37 | 4.66 | 3.25 / 3.79 |
+| ss_hot | 493 | 4.39 | 1.84 | 0.37 | 4.76 | 3.05 / 4.16 |
+| ff_cold | 353 | 4.44 | 1.81 | 0.51 | 4.95 | 4.30 / 3.68 |
+| ff_hot | 494 | 4.36 | 1.81 | 0.37 | 4.73 | 2.94 / 3.95 |
 
 The random terms add to this as the root sum of squares. Their 3 sigma values
 are the comparator's 6.6 mV from the offset row (1.3 to 1.9 % of the step), the
 copy-to-sink ratio's 0.75 % over 30 seeds of the injector bench, and the
 Rf-to-replica ratio, whose unit-body mismatch in the kit's model gives about
-0.15 %. A trial's step measures the code's overshoot within 0.4 % of the step
+0.15 %. A trial's step measures the code's overshoot within 0.25 % of the step
 at every corner (last row of the results), so these terms and the one-sided
 ones are all that stand between the search and Q = 0.707.
 
@@ -165,34 +188,76 @@ with its state, from +60 fF to −230 fF near balance at 20 MHz, which is where
 vo sits in the dark. The buffer's sink now has a tenth of that gate, and its
 gain at 20 MHz is within 0.04 dB of its gain at 100 kHz at every corner and
 crossing (doc/crossings.md). The comparator's input capacitance now lies within
-4 fF of 30 fF over ±100 mV of input. In the whole bench vout overshoots 2.80 %
-against 2.97 % at vo at tt with 1 pF, and moves by less than 0.015 % of the step
-after 50 ns at every corner.
+4 fF of 30 fF over ±100 mV of input. In the extracted run of section 2 vout overshoots
+4.37 % against 4.47 % at vo at tt with 1 pF, and moves by at most 0.10 % of the
+step after 50 ns at every corner.
 
-## 5. Set-up and use
+## 5. Layout
+
+![Layout of the core](doc/core_layout.png)
+
+The core is drawn by layout/core.tcl, a Magic Tcl script that `make layout`
+runs. It places the kit's device generators and wires them with the short
+procedures of layout/draw.tcl, in three parts that the top cell places and
+joins: the resistor row above, the capacitor array at the left and the
+amplifier at the right. The cell is 659 by 118 um (77,845 um2), most of it the
+resistor row, and the area under the row's right-hand part is free for the
+blocks that the core drives.
+
+Matching is drawn where the calibration rests on it. The input pair is a
+two-row common centroid, ABBA over BAAB, of eight cells of 100 um each with a
+shorted dummy at each row end, in an n-well of its own tied to the tail. The
+loads, the p and n cascodes and the folding sinks are interdigitated in ABBA
+and ABA rows, and the sinks' degeneration strips in ABBA. Rf and the replica
+string alternate strip by strip in one res_high_po row, with a dummy strip at
+each end and the replica's half unit beyond the left dummy. Each strip sits in
+a guard ring of its own, whose shared sides carry grounded m1 between
+neighbouring terminal pads, and the series jumpers run outside the rings on
+separate metals, so the two strings share 16 fF in all and at most 0.2 fF per
+pair of nodes. The 31 units of the Cf array form a 7 by 5 common centroid in
+which every group is symmetric about the centre unit, inside a ring of dummy
+units. Their bottom plates are one m3 plate on vo, the fixed 150 fF capacitor
+sits beside them on the same plate, and the transmission gates stand between
+the array and vin with their drivers below them, away from vin.
+
+`signoff run signoff/core.toml` of 2026-12-23 at revision 31f204b ended in
+SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's rules,
+an LVS match, and a loop-gain margin at code 0 of 45.5 to 87.0 degrees over
+the five corners with 1 and 3 pF on the extracted core (limit 30). The planted
+fault vref_via_dropped, a dropped via that leaves the pair's vref gate open,
+fails LVS as it must. Magic extracts each transistor finger as a device of its
+own, which made one whole-circuit transient four times slower, so `make layout`
+merges the parallel fingers back into one device of the summed width with nf
+fingers (scripts/merge_fingers.tcl). signoff simulates that netlist after
+matching it against the schematic, and it keeps every extracted capacitor.
+
+## 6. Set-up and use
 
 The required tools are ngspice 45 with its Icarus co-simulation bridge, Icarus
-Verilog 13, xschem, Tcl 8.6 and the SKY130 kit under $PDK_ROOT, and `signoff`,
-the project's sign-off command. Only a run whose last line is SIGNOFF PASS is
+Verilog 13, xschem, Magic, netgen, KLayout's Python module (for the layout
+picture), Tcl 8.6 and the SKY130 kit under $PDK_ROOT, and `signoff`, the
+project's sign-off command. Only a run whose last line is SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every miss is on signoff/pending.
 
-On a fresh machine two commands do all the set-up. The first runs the main job,
-the whole circuit at the typical corner with both photodiodes:
+On a fresh machine two commands do all the set-up. The first builds the
+netlists and the drawn core and runs the main job, the whole circuit with the
+extracted core at the typical corner with both photodiodes:
 
     make whole
 
 The second passes the tests (sizing script, measurements, loop gain and Q
-measures, crossing report):
+measures, feedback capacitance, finger merge, crossing report):
 
     make test
 
-`make signoff` runs the whole sign-off, `make crossings` runs the block benches at
+`make layout` draws the core and writes its simulation netlist, `make picture`
+redraws doc/core_layout.png, `make signoff` runs both sign-off configurations, `make crossings` runs the block benches at
 the crossings and writes doc/crossings.md, and `.ci/run` is what CI runs. The
 sizing script prints Cf and the expected code for a loop:
 
     tclsh scripts/cf_sizing.tcl -gm 3.45m -co 0.37p -cin 3.56p -rf 21.47k -q 0.707
 
-## 6. Pins
+## 7. Pins
 
 The IP pins are listed below.
 
@@ -210,7 +275,7 @@ The IP pins are listed below.
 | code[4:0] | output | chosen code |
 | done | output | rises when the code is final |
 
-## 7. Operating limits
+## 8. Operating limits
 
 Calibration needs the emitter off and a dark photodiode. A steady photocurrent
 during the trials lifts vo as well as the step, but not vth, so it eats the
@@ -223,7 +288,7 @@ from 5 to 10, which lowered the bandwidth from 47 to 31 MHz.
 The code is chosen once after reset. The drift rows of the sign-off hold it from
 a calibration at one end of the temperature range and run the step at the other.
 
-## 8. Open items
+## 9. Open items
 
 Rows not met and parts not yet built are listed in signoff/pending, which CI
 prints. Design failures met so far are in doc/failures.md, and the review of the
