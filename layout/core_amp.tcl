@@ -182,6 +182,18 @@ proc amp::cascode_quad {prefix gencell params y_row step trunks x_gate y_gate} {
     return [list $g $h $heights]
 }
 
+# A bias drain at (x, y) down to its line, and the line up through x_down to
+# the cascode gates' trunk, which ends at x_gate on height y_gate
+proc amp::bias_line {x y line x_gate y_gate x_down} {
+    lay::via $x $y m1 m3
+    lay::vwire m3 $x $y $line 0.4
+    lay::via $x $line m2 m3
+    lay::hwire m2 $y_gate [expr {$x_gate - 0.3}] [expr {$x_down + 0.3}] 0.5
+    lay::via $x_down $y_gate m2 m3
+    lay::vwire m3 $x_down $line $y_gate 0.6
+    lay::via $x_down $line m2 m3
+}
+
 # contacts from a guard ring's li up to a metal
 proc amp::tie {x y to} {
     lay::via $x $y li $to
@@ -732,24 +744,11 @@ proc amp::draw_bias {} {
     lay::via $x_vbn $line_vbn m2 m3
 
     # vbnc: diode drain and the n cascodes' line
-    set x [column $g_vbnc 1]
-    lay::via $x $y_nfets m1 m3
-    lay::vwire m3 $x $y_nfets $line_vbnc 0.4
-    lay::via $x $line_vbnc m2 m3
-    lay::hwire m2 $y_vbnc [expr {$x_vbnc - 0.3}] [expr {$x_down_vbnc + 0.3}] 0.5
-    lay::via $x_down_vbnc $y_vbnc m2 m3
-    lay::vwire m3 $x_down_vbnc $line_vbnc $y_vbnc 0.6
-    lay::via $x_down_vbnc $line_vbnc m2 m3
+    bias_line [column $g_vbnc 1] $y_nfets $line_vbnc $x_vbnc $y_vbnc $x_down_vbnc
 
     # vbpc: sink_vbpc drain, the diode pfet and the p cascodes' line
     set x_sink [column $g_sink 1]
-    lay::via $x_sink $y m1 m3
-    lay::vwire m3 $x_sink $y $line_vbpc 0.4
-    lay::via $x_sink $line_vbpc m2 m3
-    lay::hwire m2 $y_vbpc [expr {$x_vbpc - 0.3}] [expr {$x_down_vbpc + 0.3}] 0.5
-    lay::via $x_down_vbpc $y_vbpc m2 m3
-    lay::vwire m3 $x_down_vbpc $line_vbpc $y_vbpc 0.6
-    lay::via $x_down_vbpc $line_vbpc m2 m3
+    bias_line $x_sink $y $line_vbpc $x_vbpc $y_vbpc $x_down_vbpc
 
     set d [lay::device xm_vbpc $pfet $diode $x_diode $y_diode]
     diode_tie $d
