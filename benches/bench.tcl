@@ -28,6 +28,11 @@ proc bench::write {path text} {
   close $channel
 }
 
+# A control block run on one thread, since several runs share the cores
+proc bench::control {body} {
+  return ".control\nset num_threads=1\n$body\n.endc\n"
+}
+
 # ---------------------------------------------------------------- runs
 
 proc bench::run {folder name text} {

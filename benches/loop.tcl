@@ -116,10 +116,6 @@ print pm_deg fc_mhz
 }]
 }
 
-proc loop::control {body} {
-  return ".control\nset num_threads=1\n$body\n.endc\n"
-}
-
 # ---------------------------------------------------------------- main
 
 # The whole mode takes every block from the run's netlist. The core mode
@@ -144,7 +140,7 @@ proc loop::main {mode} {
     @NETLIST@ $cells \
     @ROOT@    $root \
     @CPD@     [bench::setting SIGNOFF_CPD] \
-    @CONTROL@ [control "[q_control vout]\n[margin_control vin $probe]"]] [bench::text [template $mode]]]
+    @CONTROL@ [bench::control "[q_control vout]\n[margin_control vin $probe]"]] [bench::text [template $mode]]]
   set log [bench::run $folder loop $deck]
   bench::report [measure::figures $log {q pm_q_deg pm_deg fc_mhz}]
 }

@@ -196,8 +196,6 @@ proc whole::transient {folder name code temperature} {
 
 # ---------------------------------------------------------------- ac and noise
 
-# Input-referred noise of groups of devices from the output noise of each
-# device that .noise prints, each scaled by the total's input-to-output ratio
 # ---------------------------------------------------------------- noise groups
 
 # Devices of the core by the nets on their terminals, so that schematic and
@@ -272,6 +270,8 @@ proc whole::noise_patterns {groups} {
   return $patterns
 }
 
+# Input-referred noise of groups of devices from the output noise of each
+# device that .noise prints, each scaled by the total's input-to-output ratio
 proc whole::noise_groups {log groups} {
   set values {}
   foreach line [split $log \n] {
@@ -340,18 +340,13 @@ proc whole::small_signal {folder name code temperature} {
 # Capacitance from vo into vin with vin held and vo driven at frequency: the
 # imaginary part of the probe's current over omega.
 proc whole::cf0_control {frequency} {
-  return [string map [list @F@ $frequency] {
-.control
-set num_threads=1
+  return [bench::control [string map [list @F@ $frequency] {
 ac lin 1 @F@ @F@
 let cf0_ff = imag(i(vprobe)) / (2 * pi * @F@) * 1e15
-print cf0_ff
-.endc
-}]
+print cf0_ff}]]
 }
 
 proc whole::feedback_capacitance {folder name} {
-  global root
   set deck [string map [list \
     @HEADER@  [bench::setting SIGNOFF_HEADER] \
     @NETLIST@ [bench::setting SIGNOFF_NETLIST] \

@@ -19,7 +19,7 @@ proc case_text {name} {
 # Runs a case network with the bench's own control text in a folder of its own
 proc loop_figures {name body names} {
   set folder [makeDirectory run_$name]
-  set deck "test $name\n[case_text $name]\n[loop::control $body]\n.end\n"
+  set deck "test $name\n[case_text $name]\n[bench::control $body]\n.end\n"
   bench::write [file join $folder $name.sp] $deck
   set status [catch {exec sh -c "cd '$folder' && ngspice -b '$name.sp' 2>&1"} log]
   removeDirectory run_$name
