@@ -15,6 +15,7 @@ namespace eval core {
     variable gap      8.0
     variable channel  7.3
     variable offsets  {}
+    variable ports    {}
 
     # tracks of the channel, above the amplifier's top
     variable vo_track   2.8
@@ -39,12 +40,21 @@ proc core::size {part} {
     return [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
 }
 
+# a part's ports in its own coordinates, read from its file once
+proc core::ports {part} {
+    variable ports
+    if {![dict exists $ports $part]} {
+        dict set ports $part [lay::ports $part]
+    }
+    return [dict get $ports $part]
+}
+
 # a part's port in the top cell's coordinates {x1 y1 x2 y2 layer}; with
 # several pieces, the one given by index
 proc core::port {part name {index 0}} {
     variable offsets
     lassign [dict get $offsets $part] x y
-    set rect [lindex [dict get [lay::ports $part] $name] $index]
+    set rect [lindex [dict get [ports $part] $name] $index]
     lassign $rect a b c d layer
     return [list [lay::snap [expr {$a + $x}]] [lay::snap [expr {$b + $y}]] \
         [lay::snap [expr {$c + $x}]] [lay::snap [expr {$d + $y}]] $layer]
@@ -82,26 +92,23 @@ proc core::rise {rect y width} {
 proc draw_core {} {
     variable core::gap
     variable core::channel
-    variable core::vo_track
-    variable core::vref_track
 
     draw_core_rf
     draw_core_cf
     draw_core_amp
-    lassign [core::size core_cf] cf_width cf_height
+    lassign [core::size core_cf] cf_width
     lassign [core::size core_amp] amp_width amp_height
-    lassign [core::size core_rf] rf_width rf_height
 
     lay::begin core
 
     # placement
     # The array's right-hand vin pin faces the amplifier's vin pin, and its
     # top-left vin pin sits under Rf's vin end, so vin has no bend.
-    set vin_amp [lindex [dict get [lay::ports core_amp] vin] 0]
-    set vin_cf  [lindex [dict get [lay::ports core_cf] vin] 1]
+    set vin_amp [lindex [dict get [core::ports core_amp] vin] 0]
+    set vin_cf  [lindex [dict get [core::ports core_cf] vin] 1]
     set cf_y [expr {[core::mid $vin_amp y] - [core::mid $vin_cf y]}]
-    set vin_rf [lindex [dict get [lay::ports core_rf] vin] 0]
-    set vin_top [lindex [dict get [lay::ports core_cf] vin] 0]
+    set vin_rf [lindex [dict get [core::ports core_rf] vin] 0]
+    set vin_top [lindex [dict get [core::ports core_cf] vin] 0]
     set rf_x 0.0
     set cf_x [lay::snap [expr {[core::mid $vin_rf x] - [core::mid $vin_top x]}]]
     set amp_x [expr {$cf_x + $cf_width + $gap}]
@@ -109,8 +116,8 @@ proc draw_core {} {
     core::place core_rf  $rf_x $rf_y
     core::place core_cf  $cf_x $cf_y
     core::place core_amp $amp_x 0.0
-    set vo_track [expr {$amp_height + $vo_track}]
-    set vref_track [expr {$amp_height + $vref_track}]
+    set vo_track [expr {$amp_height + $core::vo_track}]
+    set vref_track [expr {$amp_height + $core::vref_track}]
 
     # vin: array to amplifier on m3, array up to Rf on m3
     set a [core::port core_cf vin 1]

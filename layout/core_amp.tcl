@@ -107,22 +107,10 @@ proc amp::quad {prefix gencell params y} {
     return [list $g [list [lindex $g 0] [lindex $g 3]] [lrange $g 1 2] $a $b]
 }
 
-proc amp::columns {geometry parity} {
-    set xs {}
-    set k 0
-    foreach column [dict get $geometry sd] {
-        if {$parity eq "all" || ($parity eq "even" && $k % 2 == 0) || ($parity eq "odd" && $k % 2 == 1)} {
-            lappend xs [lindex $column 0]
-        }
-        incr k
-    }
-    return $xs
-}
-
 # via1 on the chosen columns of each cell, and an m2 bar from x1 to x2
 proc amp::bar {geometries parity y w x1 x2} {
     foreach g $geometries {
-        foreach x [columns $g $parity] {lay::via $x $y m1 m2}
+        foreach x [lay::columns $g $parity] {lay::via $x $y m1 m2}
     }
     lay::hwire m2 $y $x1 $x2 $w
 }
@@ -171,12 +159,7 @@ proc amp::cascode_quad {prefix gencell params y_row step trunks x_gate y_gate} {
         lay::via $x $y m2 m3
     }
 
-    set ys {}
-    foreach side {gtop gbot} {
-        set y [gatebar $g $side "" $x_gate]
-        lay::via $x_gate $y m1 m3
-        lappend ys $y
-    }
+    set ys [gate_trunk $g $x_gate]
     lay::vwire m3 $x_gate $y_gate [lindex $ys 0] 0.6
     lay::via $x_gate $y_gate m2 m3
     return [list $g $h $heights]
@@ -192,6 +175,18 @@ proc amp::bias_line {x y line x_gate y_gate x_down} {
     lay::via $x_down $y_gate m2 m3
     lay::vwire m3 $x_down $line $y_gate 0.6
     lay::via $x_down $line m2 m3
+}
+
+# the gate bars above and below a row, reaching the m3 trunk at x with a
+# contact stack each; returns their heights
+proc amp::gate_trunk {geometries x} {
+    set ys {}
+    foreach side {gtop gbot} {
+        set y [gatebar $geometries $side "" $x]
+        lay::via $x $y m1 m3
+        lappend ys $y
+    }
+    return $ys
 }
 
 # contacts from a guard ring's li up to a metal
@@ -357,10 +352,7 @@ proc amp::draw_sinks {} {
         }
 
         # gates to the vbn trunk, ring to the vss trunk
-        foreach side {gtop gbot} {
-            set y [gatebar $cells $side "" $x_vbn]
-            lay::via $x_vbn $y m1 m3
-        }
+        gate_trunk $cells $x_vbn
         tie $x_vss $yc m3
     }
     lay::vwire m3 $x_vbn [expr {$y_sink + 0.5}] [expr {$y_top - 0.5}] 0.6
@@ -639,10 +631,7 @@ proc amp::draw_tail {} {
         lay::via $x_tail $y_drain m2 m3
         lappend ys $y_drain
         foreach x $x_vdd_tail {lay::via $x $y_source m2 m3}
-        foreach side {gtop gbot} {
-            set y [gatebar [list $g] $side "" $x_ib]
-            lay::via $x_ib $y m1 m3
-        }
+        gate_trunk [list $g] $x_ib
     }
     lay::vwire m3 $x_tail [lindex $ys 0] [lindex $ys end] 1.0
 
@@ -768,10 +757,7 @@ proc amp::draw_bias {} {
     lay::via $x_vdd_bias $y_vdd m2 m3
     lay::vwire m3 $x_vdd_bias $y_vdd $y_tail 1.0
     tie $x_vdd_bias [lindex [box $g_copy_vbnc] 3] m3
-    foreach side {gtop gbot} {
-        set y [gatebar $trio $side "" $x_ib]
-        lay::via $x_ib $y m1 m3
-    }
+    gate_trunk $trio $x_ib
     set x [column $g_ib 1]
     lay::via $x $y_mirrors m1 m2
     lay::hwire m2 $y_mirrors [expr {$x - 0.2}] $x_ib 0.6

@@ -296,40 +296,30 @@ proc lay::mos_at {inst gencell params x y} {
 
 # ---------------------------------------------------------------- device wiring
 
-# Ties the diffusion columns picked by parity (even, odd or all) to an m2
-# bar at height y, with a via1 on each. Returns the bar's extent in x.
-proc lay::strap {geometry parity y {w 0.4}} {
+# x of the diffusion columns picked by parity: even, odd or all
+proc lay::columns {geometry parity} {
     set xs {}
     set k 0
     foreach column [dict get $geometry sd] {
-        lassign $column x
         if {$parity eq "all" || ($parity eq "even" && $k % 2 == 0) || ($parity eq "odd" && $k % 2 == 1)} {
-            via $x $y m1 m2
-            lappend xs $x
+            lappend xs [lindex $column 0]
         }
         incr k
+    }
+    return $xs
+}
+
+# Ties the diffusion columns picked by parity to an m2 bar at height y, with
+# a via1 on each. Returns the bar's extent in x.
+proc lay::strap {geometry parity y {w 0.4}} {
+    set xs [columns $geometry $parity]
+    foreach x $xs {
+        via $x $y m1 m2
     }
     set x1 [expr {[lindex [lsort -real $xs] 0] - 0.2}]
     set x2 [expr {[lindex [lsort -real $xs] end] + 0.2}]
     hwire m2 $y $x1 $x2 $w
     return [list $x1 $x2]
-}
-
-# Ties the gate contacts above and below the channel with m1 bars.
-# Returns the bars as {x1 y1 x2 y2}.
-proc lay::gates {geometry} {
-    set bars {}
-    foreach side {gtop gbot} {
-        set pads [dict get $geometry $side]
-        if {[llength $pads] == 0} continue
-        set x1 [lindex $pads 0 0]
-        set x2 [lindex $pads end 2]
-        set y1 [lindex $pads 0 1]
-        set y2 [lindex $pads 0 3]
-        rect m1 $x1 $y1 $x2 $y2
-        lappend bars [list $x1 $y1 $x2 $y2]
-    }
-    return $bars
 }
 
 # ---------------------------------------------------------------- checks
