@@ -1,0 +1,160 @@
+// ----------------------------------------------------------------------------
+// hilq_frontend.sv    Real-number model of the analog front end
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+// The states are deviations from the rest point and the outputs are levels,
+// in volts, and every parameter is in SI units. The parameters are read at time zero from the
+// file named by +params=FILE, as the model bench writes it.
+module hilq_frontend #(
+  parameter real DT = 10e-12
+) (
+  input  real        cpd,
+  input  real        iph,
+  input  logic [4:0] sel,
+  input  logic       inj,
+  input  logic       cmp_rst,
+  output logic       cmp,
+  output real        vo,
+  output real        vth,
+  output real        vout
+);
+
+  // ------------------------------------------------------------ parameters
+  // photodiode series resistance and pad
+  real rs, cpad;
+  // core: transconductance with its zero and non-dominant pole, output
+  // resistance, Rf with the capacitance at its middle, and the capacitances
+  // of each code
+  real gm, fz, fp, ro, rf, crf;
+  real cf [32];
+  real cin [32];
+  real co [32];
+  // rest levels
+  real vo_rest, vth_rest, vout_rest;
+  // buffer
+  real abuf, fbuf;
+  // injector: sink current, copy-to-sink ratio, replica to the tap, the
+  // reference's source resistance, and the mean delays of sink and tap
+  real isink, ratio, rtap, rref, tsink, ttap;
+  // comparator: static offset, overdrive that a trial's peak needs, delay
+  real offset, overdrive, tcmp;
+
+  // ------------------------------------------------------------ state
+  real vk, vin, vrf, vo_dev, vlag, vout_dev, i_sink, vth_dev;
+  real i_pd, i_rfa, i_rfb, vx, i_gm, i_copy, dvref;
+  real i_vin, i_vo, c_vin, c_vo, c_f, det;
+  real t, t_trip;
+
+  // ------------------------------------------------------------ parameter file
+  string path, name;
+  real value;
+  int file, index, count;
+
+  initial begin
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "hilq_frontend: no +params=FILE");
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "hilq_frontend: cannot open %s", path);
+    count = 0;
+    // Icarus compares strings in if statements but not in case items
+    while ($fscanf(file, "%s %f", name, value) == 2) begin
+      count = count + 1;
+      if ($sscanf(name, "cf[%d]", index) == 1)       cf[index]  = value;
+      else if ($sscanf(name, "cin[%d]", index) == 1) cin[index] = value;
+      else if ($sscanf(name, "co[%d]", index) == 1)  co[index]  = value;
+      else if (name == "rs")        rs        = value;
+      else if (name == "cpad")      cpad      = value;
+      else if (name == "gm")        gm        = value;
+      else if (name == "fz")        fz        = value;
+      else if (name == "fp")        fp        = value;
+      else if (name == "ro")        ro        = value;
+      else if (name == "rf")        rf        = value;
+      else if (name == "crf")       crf       = value;
+      else if (name == "vo_rest")   vo_rest   = value;
+      else if (name == "vth_rest")  vth_rest  = value;
+      else if (name == "vout_rest") vout_rest = value;
+      else if (name == "abuf")      abuf      = value;
+      else if (name == "fbuf")      fbuf      = value;
+      else if (name == "isink")     isink     = value;
+      else if (name == "ratio")     ratio     = value;
+      else if (name == "rtap")      rtap      = value;
+      else if (name == "rref")      rref      = value;
+      else if (name == "tsink")     tsink     = value;
+      else if (name == "ttap")      ttap      = value;
+      else if (name == "offset")    offset    = value;
+      else if (name == "overdrive") overdrive = value;
+      else if (name == "tcmp")      tcmp      = value;
+      else
+        $fatal(1, "hilq_frontend: unknown parameter %s in %s", name, path);
+    end
+    if (!$feof(file))
+      $fatal(1, "hilq_frontend: unreadable line after %0d parameters in %s", count, path);
+    $fclose(file);
+    if (count != 22 + 3 * 32)
+      $fatal(1, "hilq_frontend: %s holds %0d parameters, not %0d", path, count, 22 + 3 * 32);
+  end
+
+  // ------------------------------------------------------------ rest
+  task automatic rest();
+    vk = 0.0; vin = 0.0; vrf = 0.0; vo_dev = 0.0; vlag = 0.0; vout_dev = 0.0;
+    i_sink = 0.0; vth_dev = 0.0; t_trip = -1.0; cmp = 1'b0;
+  endtask
+
+  initial begin
+    t = 0.0;
+    rest();
+  end
+
+  // ------------------------------------------------------------ state equations
+  // Forward Euler at a fixed step, taken half a step off the clock edges so
+  // that no update races the logic. The excess phase of the core is a pole
+  // with a right-half-plane zero on its transconductance, and Rf is split
+  // in two halves around the capacitance of its body.
+  initial #(DT * 0.5e9) forever begin
+    #(DT * 1e9);
+    t = t + DT;
+    // A reduction, since Icarus's $isunknown misreads a concatenation
+    if ((^{sel, inj, cmp_rst}) === 1'bx)
+      $fatal(1, "hilq_frontend: unknown logic input at %0.3f ns (sel %b inj %b cmp_rst %b)", t * 1e9, sel, inj, cmp_rst);
+    i_pd   = (vk - vin) / rs;
+    i_rfa  = (vrf - vin) / (rf / 2);
+    i_rfb  = (vo_dev - vrf) / (rf / 2);
+    i_copy = ratio * i_sink;
+    dvref  = rref * i_copy;
+    vx     = vlag - (fp / fz) * (vin - vlag);
+    i_gm   = gm * (vx - dvref);
+
+    i_vin  = i_pd + i_rfa - i_sink;
+    i_vo   = -i_gm - vo_dev / ro - i_rfb;
+    c_vin  = cin[sel] + cpad;
+    c_vo   = co[sel];
+    c_f    = cf[sel];
+    det    = c_vin * c_vo + c_f * (c_vin + c_vo);
+
+    vk       = vk       + DT * (-iph - i_pd) / cpd;
+    vin      = vin      + DT * ((c_vo + c_f) * i_vin + c_f * i_vo) / det;
+    vo_dev   = vo_dev   + DT * (c_f * i_vin + (c_vin + c_f) * i_vo) / det;
+    vrf      = vrf      + DT * (i_rfb - i_rfa) / crf;
+    vlag     = vlag     + DT * 2.0 * 3.14159265358979 * fp * (vin - vlag);
+    vout_dev = vout_dev + DT * 2.0 * 3.14159265358979 * fbuf * (abuf * vo_dev - vout_dev);
+    i_sink   = i_sink   + DT * ((inj ? isink : 0.0) - i_sink) / tsink;
+    vth_dev  = vth_dev  + DT * (dvref + rtap * i_copy - vth_dev) / ttap;
+
+    vo   = vo_rest + vo_dev;
+    vth  = vth_rest + vth_dev;
+    vout = vout_rest + vout_dev;
+
+    // ---------------------------------------------------------- latch
+    // Reset-dominant. A peak of vo above the tap by offset and overdrive
+    // sets it after the comparator's delay.
+    if (cmp_rst)
+      t_trip = -1.0;
+    else if (t_trip < 0 && vo - vth > offset + overdrive)
+      t_trip = t;
+    cmp = t_trip >= 0 && t >= t_trip + tcmp;
+  end
+
+endmodule

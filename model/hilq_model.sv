@@ -1,0 +1,48 @@
+// ----------------------------------------------------------------------------
+// hilq_model.sv    Front end model with the calibration logic
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module hilq_model (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cal_en,
+  input  logic [4:0] code_in,
+  input  real        cpd,
+  input  real        iph,
+  output real        vout,
+  output logic       done,
+  output logic [4:0] code
+);
+
+  logic [4:0] sel;
+  logic       inj, cmp_rst, cmp;
+  real        vo, vth;
+
+  cal logic_core (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .cal_en  (cal_en),
+    .code_in (code_in),
+    .cmp     (cmp),
+    .sel     (sel),
+    .inj     (inj),
+    .cmp_rst (cmp_rst),
+    .done    (done),
+    .code    (code)
+  );
+
+  hilq_frontend front (
+    .cpd     (cpd),
+    .iph     (iph),
+    .sel     (sel),
+    .inj     (inj),
+    .cmp_rst (cmp_rst),
+    .cmp     (cmp),
+    .vo      (vo),
+    .vth     (vth),
+    .vout    (vout)
+  );
+
+endmodule
