@@ -12,7 +12,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 LAYERS   := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 LAYOUT   := $(BUILD)/layout/core.gds
 
-.PHONY: all netlists layout picture test whole signoff crossings clean
+.PHONY: all netlists layout picture test whole model-params signoff crossings clean
 
 all: netlists layout
 
@@ -56,6 +56,12 @@ test: netlists
 
 whole: netlists layout
 	signoff sim signoff/hilq.toml whole --corner tt --samples 0
+
+# The typical parameters that the logic bench runs the model with, from the
+# model's block decks at tt
+model-params: netlists layout
+	signoff sim signoff/hilq.toml model_ambient --corner tt
+	cp $(BUILD)/signoff/hilq.sim.model_ambient/spec/model_ambient/tt/model.params model/tt.params
 
 signoff: netlists layout
 	signoff run signoff/core.toml

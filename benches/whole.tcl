@@ -14,6 +14,8 @@ namespace eval whole {
   variable istep   20e-6
   variable rest_tolerance 5e-3
   variable tail_delay 50e-9
+  # Photodiode capacitance; empty takes the run's own
+  variable cpd ""
 }
 
 # ---------------------------------------------------------------- decks
@@ -26,6 +28,7 @@ proc whole::deck {mode stimulus temperature} {
   variable tstep
   variable tend
   variable istep
+  variable cpd
   set line [expr {$temperature eq "" ? "* temperature of the corner" : ".temp $temperature"}]
   set timing [format ".param tramp=%g trst=%g tstep=%g tend=%g istep=%g" $tramp $trst $tstep $tend $istep]
   return [string map [list \
@@ -35,7 +38,7 @@ proc whole::deck {mode stimulus temperature} {
     @ROOT@        $root \
     @TEMPERATURE@ $line \
     @TIMING@      $timing \
-    @CPD@         [bench::setting SIGNOFF_CPD] \
+    @CPD@         [expr {$cpd eq "" ? [bench::setting SIGNOFF_CPD] : $cpd}] \
     @STIMULUS@    $stimulus] [bench::text whole_deck.tpl]]
 }
 
@@ -192,6 +195,24 @@ proc whole::transient {folder name code temperature} {
   dict set figures trial_overshoot_pct [dict get $chosen overshoot_pct]
   dict set figures overshoot_agreement_pct [expr {[dict get $chosen overshoot_pct] - [dict get $figures overshoot_vo_pct]}]
   return $figures
+}
+
+# Calibration alone, ended 1.8 us after reset release, 0.08 us after the
+# search's fixed length: the kept code and the time to done
+proc whole::calibration {folder name} {
+  variable trst
+  set tend [expr {$trst + 1.8e-6}]
+  set stimulus [string map [list @CODE_IN@ [lrepeat 5 0] @CAL_EN@ vdd @TABLE@ $name.txt @TEND@ $tend] \
+    [bench::text whole_tran.inc]]
+  bench::run $folder $name [deck transient $stimulus ""]
+  set table [measure::read_table [file join $folder $name.txt]]
+  set half [expr {[bench::setting SIGNOFF_VDD] / 2.0}]
+  set released [measure::first_crossing $table v(rst_buf) $half rise 0 $tend]
+  set done [measure::first_crossing $table v(done) $half rise $released $tend]
+  return [dict create \
+    code   [measure::code $table {v(code0) v(code1) v(code2) v(code3) v(code4)} [expr {$tend - 10e-9}] $half] \
+    t_cal  [expr {$done - $released}] \
+    cpu_s  [bench::cpu_seconds $folder $name]]
 }
 
 # ---------------------------------------------------------------- ac and noise
@@ -357,13 +378,18 @@ proc whole::feedback_capacitance {folder name} {
 
 # ---------------------------------------------------------------- main
 
+# The calibration logic for d_cosim, in the run folder where the decks run
+proc whole::compile_logic {folder} {
+  global root
+  exec iverilog -g2012 -o [file join $folder cal_cosim.vvp] \
+    [file join $root rtl cal.sv] [file join $root benches cal_cosim.sv]
+}
+
 # The drift run calibrates at the corner, then holds the code and runs the
 # step, ac and noise at the other end of the temperature range.
 proc whole::main {mode} {
-  global root
   set folder [bench::setting SIGNOFF_DIR]
-  exec iverilog -g2012 -o [file join $folder cal_cosim.vvp] \
-    [file join $root rtl cal.sv] [file join $root benches cal_cosim.sv]
+  compile_logic $folder
 
   set figures [transient $folder whole_tran "" ""]
   set code [dict get $figures code]

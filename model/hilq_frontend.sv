@@ -36,19 +36,23 @@ module hilq_frontend #(
   // buffer
   real abuf, fbuf;
   // injector: sink current, copy-to-sink ratio, replica to the tap, the
-  // reference's source resistance, and the mean delays of sink and tap
-  real isink, ratio, rtap, rref, tsink, ttap;
+  // reference's source resistance, the sink's delay, and the lags of the
+  // copy and of the tap, which a kick through the copy switch makes the
+  // faster of the two
+  real isink, ratio, rtap, rref, tsink, tcopy, ttap;
   // comparator: static offset, overdrive that a trial's peak needs, delay
   real offset, overdrive, tcmp;
 
   // ------------------------------------------------------------ state
-  real vk, vin, vrf, vo_dev, vlag, vout_dev, i_sink, vth_dev;
-  real i_pd, i_rfa, i_rfb, vx, i_gm, i_copy, dvref;
+  real vk, vin, vrf, vo_dev, vlag, vout_dev, i_copy, vth_dev;
+  real i_pd, i_rfa, i_rfb, vx, i_gm, i_sink, dvref;
   real i_vin, i_vo, c_vin, c_vo, c_f, det;
-  real t, t_trip;
+  real t, t_trip, t_inj;
+  logic inj_seen;
 
   // ------------------------------------------------------------ parameter file
-  string path, name;
+  // One "name value" a line; lines that begin with # are comments.
+  string path, line, name;
   real value;
   int file, index, count;
 
@@ -59,12 +63,16 @@ module hilq_frontend #(
     if (file == 0)
       $fatal(1, "hilq_frontend: cannot open %s", path);
     count = 0;
-    // Icarus compares strings in if statements but not in case items
-    while ($fscanf(file, "%s %f", name, value) == 2) begin
+    while ($fgets(line, file)) begin
+      if (line.len() == 0 || line[0] == "#" || line == "\n")
+        continue;
+      if ($sscanf(line, "%s %f", name, value) != 2)
+        $fatal(1, "hilq_frontend: unreadable line in %s: %s", path, line);
       count = count + 1;
-      if ($sscanf(name, "cf[%d]", index) == 1)       cf[index]  = value;
-      else if ($sscanf(name, "cin[%d]", index) == 1) cin[index] = value;
-      else if ($sscanf(name, "co[%d]", index) == 1)  co[index]  = value;
+      // Icarus compares strings in if statements but not in case items
+      if ($sscanf(name, "cf[%d]", index) == 1 && index >= 0 && index < 32)       cf[index]  = value;
+      else if ($sscanf(name, "cin[%d]", index) == 1 && index >= 0 && index < 32) cin[index] = value;
+      else if ($sscanf(name, "co[%d]", index) == 1 && index >= 0 && index < 32)  co[index]  = value;
       else if (name == "rs")        rs        = value;
       else if (name == "cpad")      cpad      = value;
       else if (name == "gm")        gm        = value;
@@ -83,6 +91,7 @@ module hilq_frontend #(
       else if (name == "rtap")      rtap      = value;
       else if (name == "rref")      rref      = value;
       else if (name == "tsink")     tsink     = value;
+      else if (name == "tcopy")     tcopy     = value;
       else if (name == "ttap")      ttap      = value;
       else if (name == "offset")    offset    = value;
       else if (name == "overdrive") overdrive = value;
@@ -90,17 +99,16 @@ module hilq_frontend #(
       else
         $fatal(1, "hilq_frontend: unknown parameter %s in %s", name, path);
     end
-    if (!$feof(file))
-      $fatal(1, "hilq_frontend: unreadable line after %0d parameters in %s", count, path);
     $fclose(file);
-    if (count != 22 + 3 * 32)
-      $fatal(1, "hilq_frontend: %s holds %0d parameters, not %0d", path, count, 22 + 3 * 32);
+    if (count != 23 + 3 * 32)
+      $fatal(1, "hilq_frontend: %s holds %0d parameters, not %0d", path, count, 23 + 3 * 32);
   end
 
   // ------------------------------------------------------------ rest
   task automatic rest();
     vk = 0.0; vin = 0.0; vrf = 0.0; vo_dev = 0.0; vlag = 0.0; vout_dev = 0.0;
-    i_sink = 0.0; vth_dev = 0.0; t_trip = -1.0; cmp = 1'b0;
+    i_copy = 0.0; vth_dev = 0.0; t_trip = -1.0; cmp = 1'b0;
+    inj_seen = 1'b0; t_inj = -1.0;
   endtask
 
   initial begin
@@ -112,17 +120,23 @@ module hilq_frontend #(
   // Forward Euler at a fixed step, taken half a step off the clock edges so
   // that no update races the logic. The excess phase of the core is a pole
   // with a right-half-plane zero on its transconductance, and Rf is split
-  // in two halves around the capacitance of its body.
+  // in two halves around the capacitance of its body. The injector's sink
+  // follows inj after a fixed delay, so that the tap has settled first.
   initial #(DT * 0.5e9) forever begin
     #(DT * 1e9);
     t = t + DT;
     // A reduction, since Icarus's $isunknown misreads a concatenation
     if ((^{sel, inj, cmp_rst}) === 1'bx)
       $fatal(1, "hilq_frontend: unknown logic input at %0.3f ns (sel %b inj %b cmp_rst %b)", t * 1e9, sel, inj, cmp_rst);
+    if (inj !== inj_seen) begin
+      inj_seen = inj;
+      t_inj = t;
+    end
+    i_sink = (t - t_inj >= tsink ? inj : !inj) ? isink : 0.0;
+
     i_pd   = (vk - vin) / rs;
     i_rfa  = (vrf - vin) / (rf / 2);
     i_rfb  = (vo_dev - vrf) / (rf / 2);
-    i_copy = ratio * i_sink;
     dvref  = rref * i_copy;
     vx     = vlag - (fp / fz) * (vin - vlag);
     i_gm   = gm * (vx - dvref);
@@ -140,8 +154,8 @@ module hilq_frontend #(
     vrf      = vrf      + DT * (i_rfb - i_rfa) / crf;
     vlag     = vlag     + DT * 2.0 * 3.14159265358979 * fp * (vin - vlag);
     vout_dev = vout_dev + DT * 2.0 * 3.14159265358979 * fbuf * (abuf * vo_dev - vout_dev);
-    i_sink   = i_sink   + DT * ((inj ? isink : 0.0) - i_sink) / tsink;
-    vth_dev  = vth_dev  + DT * (dvref + rtap * i_copy - vth_dev) / ttap;
+    i_copy   = i_copy   + DT * ((inj ? ratio * isink : 0.0) - i_copy) / tcopy;
+    vth_dev  = vth_dev  + DT * ((inj ? (rref + rtap) * ratio * isink : 0.0) - vth_dev) / ttap;
 
     vo   = vo_rest + vo_dev;
     vth  = vth_rest + vth_dev;

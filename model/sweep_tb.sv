@@ -65,7 +65,7 @@ module sweep_tb;
       #100;
       step_file = $fopen($sformatf("%s/step_%0d.txt", folder, point), "w");
       $fdisplay(step_file, "time vout");
-      for (sample = -200; sample < int'(T_REC_NS * 10); sample++) begin
+      for (sample = -500; sample < int'(T_REC_NS * 10); sample++) begin
         if (sample == 0)
           iph = ambient + ISTEP;
         $fdisplay(step_file, "%.4e %.9e", sample * 100e-12, vout);
