@@ -12,7 +12,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 LAYERS   := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 LAYOUT   := $(BUILD)/layout/core.gds
 
-.PHONY: all netlists layout picture test whole model-params signoff crossings clean
+.PHONY: all netlists layout picture test whole model-params flow signoff crossings clean
 
 all: netlists layout
 
@@ -62,6 +62,9 @@ whole: netlists layout
 model-params: netlists layout
 	signoff sim signoff/hilq.toml model_ambient --corner tt
 	cp $(BUILD)/signoff/hilq.sim.model_ambient/spec/model_ambient/tt/model.params model/tt.params
+
+flow:
+	signoff sim signoff/hilq.toml flow --corner tt
 
 signoff: netlists layout
 	signoff run signoff/core.toml
