@@ -335,6 +335,15 @@ proc model::sweep {folder params_path ambient} {
   if {[dict size $result] != $points} {
     error "the sweep ran [dict size $result] photodiodes, not $points"
   }
+
+  set channel [open [file join $folder sweep.txt] w]
+  puts $channel "cpd_pf code bw_mhz overshoot_pct t_cal_us"
+  dict for {point values} $result {
+    dict with values {
+      puts $channel [format "%.2f %d %.4f %.4f %.4f" [expr {$cpd * 1e12}] $code [expr {$bw / 1e6}] $overshoot [expr {$t_cal * 1e6}]]
+    }
+  }
+  close $channel
   return $result
 }
 
@@ -395,6 +404,7 @@ proc model::main {mode} {
       set sweep [sweep $folder $params_path 0.0]
       set figures [sweep_figures $sweep sweep]
       set errors {}
+      set rows [list "cpd_pf code bw_mhz"]
       foreach cpd {1e-12 3e-12} label {1pf 3pf} {
         set point [point_at $sweep $cpd]
         set transistors [transistors $folder $cpd]
@@ -403,8 +413,10 @@ proc model::main {mode} {
         dict set figures bw_${label}_model_mhz [expr {[dict get $point bw] / 1e6}]
         dict set figures bw_${label}_transistors_mhz [expr {[dict get $transistors bw] / 1e6}]
         dict set figures cpu_${label}_s [dict get $transistors cpu_s]
+        lappend rows [format "%.2f %d %.4f" [expr {$cpd * 1e12}] [dict get $transistors code] [expr {[dict get $transistors bw] / 1e6}]]
         dict set errors $label [expr {100.0 * abs([dict get $point bw] / [dict get $transistors bw] - 1.0)}]
       }
+      bench::write [file join $folder transistors.txt] "[join $rows \n]\n"
       dict set figures bw_error_pct [lindex [measure::worst $errors max] 1]
       dict set figures code_rise [expr {[dict get $figures code_3pf_transistors] - [dict get $figures code_1pf_transistors]}]
     }

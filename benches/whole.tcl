@@ -335,6 +335,7 @@ proc whole::small_signal {folder name code temperature} {
   for {set bit 0} {$bit < 5} {incr bit} {
     lappend levels @SEL$bit@ [expr {($code >> $bit) & 1 ? $vdd : 0}]
   }
+  lappend levels @AC_TABLE@ ${name}_ac.txt
   set log [bench::run $folder $name [deck "small signal" [string map $levels [bench::text whole_small.inc]] $temperature]]
   set values [measure::figures $log {zt_db rf_ohm vo_mid vout_mid f3db in_10meg tail_vsd}]
   set figures [dict with values {

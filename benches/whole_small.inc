@@ -22,6 +22,9 @@ op
 let tail_vsd = v(vdd) - v(x1.xcore.tail)
 print tail_vsd
 ac dec 40 1e3 1e10
+set wr_singlescale
+set wr_vecnames
+wrdata @AC_TABLE@ vdb(vout) vp(vout)
 meas ac zt_db    find vdb(vout) at=1e5
 let feedback = mag(v(x1.vo) - v(vin))
 meas ac rf_ohm   find feedback at=1e3
