@@ -215,3 +215,4 @@ T {Estimated wire loads} 0 300 0 0 0.35 0.35 {}
 T {--------------------------------------------------------
 bias.sch    Cascoded reference mirrors, 10 uA
 --------------------------------------------------------} 0 -560 0 0 0.4 0.4 {}
+B 2 -120 -600 3090 540 {fill=false}

@@ -38,3 +38,4 @@ T {0.1 mA sink, 10:1 from M3; a small
 gate, so the charge that each out step
 couples into it is gone within the edge} 640 80 0 0 0.2 0.2 {}
 T {10 uA diode} 190 150 0 0 0.2 0.2 {}
+B 2 -20 -400 1020 292 {fill=false}

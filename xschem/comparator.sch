@@ -362,3 +362,4 @@ T {wire load} 2865 180 0 0 0.2 0.2 {}
 T {--------------------------------------------------------
 comparator.sch    Continuous-time comparator with reset latch
 --------------------------------------------------------} 0 -1300 0 0 0.4 0.4 {}
+B 2 -120 -1340 5380 280 {fill=false}

@@ -447,3 +447,4 @@ T {Estimated wire loads} 0 580 0 0 0.35 0.35 {}
 T {------------------------------------------------------------
 injector.sch    Delayed step sink and matched PMOS copy
 ------------------------------------------------------------} 0 -1380 0 0 0.4 0.4 {}
+B 2 -120 -1420 4060 1060 {fill=false}
