@@ -12,7 +12,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 LAYERS   := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 LAYOUT   := $(BUILD)/layout/core.gds
 
-.PHONY: all netlists layout picture test whole signoff crossings clean
+.PHONY: all netlists layout picture test whole logic signoff crossings clean
 
 all: netlists layout
 
@@ -56,6 +56,9 @@ test: netlists
 
 whole: netlists layout
 	signoff sim signoff/hilq.toml whole --corner tt --samples 0
+
+logic:
+	signoff sim signoff/hilq.toml logic --corner tt
 
 signoff: netlists layout
 	signoff run signoff/core.toml

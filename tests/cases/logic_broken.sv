@@ -1,0 +1,9 @@
+// ----------------------------------------------------------------------------
+// logic_broken.sv    Testbench that does not compile
+// ----------------------------------------------------------------------------
+
+module logic_broken;
+  initial begin
+    $display("failures = 0")
+  end
+endmodule
