@@ -12,7 +12,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 LAYERS   := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 LAYOUT   := $(BUILD)/layout/core.gds
 
-.PHONY: all netlists layout picture test whole model-params flow signoff crossings clean
+.PHONY: all netlists layout picture test whole model-params flow logic signoff crossings clean
 
 all: netlists layout
 
@@ -65,6 +65,9 @@ model-params: netlists layout
 
 flow:
 	signoff sim signoff/hilq.toml flow --corner tt
+
+logic:
+	signoff sim signoff/hilq.toml logic --corner tt
 
 signoff: netlists layout
 	signoff run signoff/core.toml
