@@ -35,25 +35,33 @@ proc bench::control {body} {
 
 # ---------------------------------------------------------------- runs
 
+proc bench::contents {path} {
+  set channel [open $path]
+  set text [read $channel]
+  close $channel
+  return $text
+}
+
 proc bench::run {folder name text} {
   set deck [file join $folder $name.sp]
   set log [file join $folder $name.log]
+  set messages [file join $folder $name.err]
   write $deck $text
-  # The shell's times builtin gives the CPU time of the ngspice run.
-  set script "cd '$folder' && ngspice -b '$name.sp' >'$name.log' 2>&1; status=\$?; times >'$name.cpu'; exit \$status"
-  set status [catch {exec -ignorestderr sh -c $script} message]
-  set channel [open $log]
-  set output [read $channel]
-  close $channel
-  if {$status} {
-    error "ngspice failed on $deck: $message (see $log)"
+  # The shell's times builtin gives the CPU time of the ngspice run. Its
+  # messages go to a file of their own, since written into the log they can
+  # split a printed line.
+  set script "cd '$folder' && ngspice -b '$name.sp' >'$name.log' 2>'$name.err'; status=\$?; times >'$name.cpu'; exit \$status"
+  if {[catch {exec -ignorestderr sh -c $script} message]} {
+    error "ngspice failed on $deck: $message (see $log and $messages)"
   }
-  foreach line [split $output \n] {
-    if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|no such vector|failed!} $line]} {
-      error "ngspice reported '[string trim $line]' in $log"
+  foreach path [list $log $messages] {
+    foreach line [split [contents $path] \n] {
+      if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|no such vector|failed!} $line]} {
+        error "ngspice reported '[string trim $line]' in $path"
+      }
     }
   }
-  return $output
+  return [contents $log]
 }
 
 # User and system time of the children, the second line of the shell's times

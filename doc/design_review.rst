@@ -80,21 +80,26 @@ test or run that covers it. Row 8 belongs to the layout work and says so.
      - Latch reset released half a cycle after inj rises.
      - The whole bench prints vo − vth at each latch release (trialN_release_mv,
        release_max_mv), which must stay below −50 mV at every corner. The
-       sign-off run of 2026-12-23 gives −287 mV at worst (ff_cold, 3 pF).
+       sign-off run of 2026-12-23 gives −287 mV at worst (ff_cold, 3 pF). The
+       logic bench checks in every trial that the latch reset is released on
+       the falling edge 5 ns after inj rises and that inj stays high until the
+       synchronised latch output is captured (row logic_bench).
    * - 7
      - The CI time budget left out the planted faults.
      - medium
      - One whole run of at most 2.5 CPU-minutes, circuit faults aimed at the
        loop and offset benches.
      - The whole bench prints its CPU time (cpu_s); .ci/run prints its wall
-       time.
+       time. The circuit fault that moves the model is aimed at the model's
+       ambient sweep, which runs no whole-circuit transient (row 30).
    * - 8
      - A core layout with a DRC error or an open Cf unit would pass while its
        extracted netlist is simulated.
      - medium
      - The drawn core gets a configuration of kind analog with DRC, LVS,
        extraction and the stability row.
-     - Belongs to the layout work. Listed as pending until the core is drawn.
+     - `signoff run signoff/core.toml` in CI, with DRC, LVS, the extracted
+       core's stability row and the planted layout fault vref_via_dropped.
    * - 9
      - At ss_hot the pair's noise with its load and sinks reached 1.8 to
        1.95 pA/rtHz.
@@ -131,8 +136,9 @@ was checked against the circuit where a short run could show it.
      - Once the core is drawn, the whole bench takes the core's netlist
        extracted from the current layout, fails when it is missing, and prints
        its source with each figure.
-     - Not built yet: the core layout is pending, and the case stands on the
-       pending list.
+     - Every bench of signoff/hilq.toml simulates the core's extraction from
+       the current layout (the core's [[cell]] entry), which `make layout`
+       rebuilds; section 4 gives the figures.
    * - 11
      - About 1 uA of steady photocurrent during calibration lifts vo by
        21 mV, more than the 18 mV between the tap and the settled step at tt,
@@ -143,9 +149,9 @@ was checked against the circuit where a short run could show it.
        budget at its worst corner).
      - A whole-circuit run at tt with 3 pF and 1 uA during calibration showed
        it: the margin fell from 5.4 % to 0.4 % of the step and the code rose
-       from 5 to 10 (47 to 31 MHz). The limit is in the README. The model case
-       at that limit, which checks the calibrated bandwidth, is pending with the
-       model.
+       from 5 to 10 (47 to 31 MHz). The limit is in the README. The model's
+       ambient sweep calibrates every photodiode from 1 to 3 pF with 0.2 uA on
+       (rows ambient_bw and ambient_overshoot, at every corner).
    * - 12
      - The code is chosen once after reset, but the part then runs anywhere
        from −40 to 85 C; a slow part calibrated cold runs with Q near 0.76 when
@@ -344,3 +350,52 @@ drops the via that takes vref to the input pair, and the core's LVS catches it.
 The planted fault fixed_cf_small now draws the fixed capacitor 5.51 um square in
 the layout as in the schematic, and the stability row catches it on the
 extraction.
+
+5. The model, the logic and the flow
+====================================
+
+The cases below came up while the model, the logic's benches and the flow
+were built on the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 28
+     - The sizing script's two-node loop leaves out the core's excess phase,
+       the capacitance along Rf and the extracted wiring, and its expected
+       codes miss the transistors' by 2 to 4.
+     - medium
+     - The real-number model takes the core as a two-port measured at the
+       corner, with Rf split around its body capacitance, a pole and a
+       right-half-plane zero on gm, and the feedback capacitance of each of
+       the 32 codes.
+     - Row model (calibrated bandwidth within 15 % of the transistors' at 1
+       and 3 pF) and the codes that the model bench prints side by side.
+   * - 29
+     - cal_en is sampled until the synchronised reset release, two rising
+       clock edges after rst_n rises, so a change of cal_en just after the
+       release still takes effect.
+     - low
+     - The datasheet requires cal_en to hold from before rst_n rises until
+       two clock cycles after.
+     - The logic bench changes cal_en 50 ns after release in both directions
+       and checks that the change waits for the next reset.
+   * - 30
+     - The model bench runs two whole-circuit calibrations at each corner, so
+       a fault on its rows would add ten of them to CI.
+     - medium
+     - The circuit fault that moves the model is caught by the ambient
+       sweep's bandwidth row, whose bench runs the block decks and the model
+       alone.
+     - Fault copy_degeneration_long (tests/faults/copy_degeneration_long.patch)
+       and the wall time that .ci/run prints.
+
+The planted logic fault capture_early captures the latch one cycle early,
+which loses a latch that sets late in its watch, and the logic bench catches
+it.

@@ -92,3 +92,16 @@ The capacitor array's top-plate routing runs over the vo plate and adds 3.3 to
 23.4 fF from each group's top plate to vo, so the group weights are 23 % (g0)
 to 10 % (g4) above binary. Each group still exceeds the sum of the groups below
 it, so the code remains monotonic, and the calibration absorbs the rest.
+
+## 7. Model and logic
+
+The failures below were met while the real-number model and the logic's
+benches were built. The figures come from `signoff sim signoff/hilq.toml model
+--corner tt` and from the model's sweep run by hand in Icarus and Verilator.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The model's first photodiode came out at code 0 in Icarus and at code 9 in Verilator, with all else equal | The bench set rst_n low by a declaration initialiser, which gives no event, so sel stayed unknown until the first clock edge and the model's capacitances, read at an unknown code, became NaN | The bench drives rst_n low at time zero, and the model stops with an error on an unknown logic input |
+| Verilator stopped with the bench's time-out 3 us after the first release | Verilator leaves the time-out branch of a fork running after disable fork | The bench polls done once a nanosecond up to its time-out |
+| The injector's parameters gave a tap that lagged its own copy current, which the blocks deck rejected | The sink turns on 25 ns after inj by design, and the copy switch kicks the tap ahead of the copy current | The model gives the sink a fixed delay and the copy and the tap first-order lags of their own, each with the mean delay measured after the inj step |
+| The model's Cf of each code summed from the single bits missed the measured Cf by up to 6.5 % | Rf's body, the array's wiring and the switch junctions do not add linearly across the groups | The blocks deck measures the port admittances at all 32 codes |
