@@ -21,10 +21,7 @@ proc flow::read_report {path} {
   if {![file isfile $path]} {
     error "no report $path"
   }
-  set channel [open $path]
-  set text [read $channel]
-  close $channel
-  return $text
+  return [bench::contents $path]
 }
 
 # Worst slack of report_checks -format end: setup takes the max_delay
