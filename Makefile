@@ -12,7 +12,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 LAYERS   := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 LAYOUT   := $(BUILD)/layout/core.gds
 
-.PHONY: all netlists layout picture test whole model-params flow signoff crossings clean
+.PHONY: all netlists layout picture plots test whole model-params flow signoff crossings clean
 
 all: netlists layout
 
@@ -49,6 +49,15 @@ picture: doc/core_layout.png
 
 doc/core_layout.png: $(LAYOUT) scripts/layout_png.py
 	$${PYTHON_EXE:-python3} scripts/layout_png.py $(LAYOUT) core $(LAYERS) $@ 1200
+
+# ---------------------------------------------------------------- plots
+# The datasheet's plots from the tables of a sign-off run, beside the layout
+# picture. PLOT_RUN and PLOT_MODEL_RUN may name the folders of `signoff sim`.
+PLOT_RUN       ?= $(BUILD)/signoff/hilq
+PLOT_MODEL_RUN ?= $(PLOT_RUN)
+
+plots: picture
+	$${PYTHON_EXE:-python3} scripts/plots.py draw --run $(PLOT_RUN) --model-run $(PLOT_MODEL_RUN) --out doc
 
 # ---------------------------------------------------------------- tests and runs
 test: netlists
