@@ -410,7 +410,7 @@ def draw_trials(data, corner, source, path):
         crossed = int(data["figures"][f"trial{number}_crossed"])
         for row in axes:
             row[0].axvline(1e6 * start, color="#999999", linewidth=0.6, linestyle=":")
-        axes[0][0].annotate(f"code {code}\n{'crossed vth' if crossed else 'below vth'}", (1e6 * start, 1.0),
+        axes[0][0].annotate(f"code {code}\n{'latch set' if crossed else 'latch clear'}", (1e6 * start, 1.0),
                             xycoords=("data", "axes fraction"), xytext=(2, -4),
                             textcoords="offset points", va="top", fontsize=7.5)
     for row in axes:
