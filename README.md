@@ -7,7 +7,7 @@ it watches its own step response against a replica threshold and keeps the
 smallest feedback capacitance that does not overshoot by more than the 4.3 % of a
 loop with Q = 0.707.
 
-## 1. Design
+## 1. Function
 
 A PMOS-input folded-cascode amplifier holds the photodiode cathode (vin) at the
 0.8 V reference. Photocurrent drawn by the diode flows through Rf, 46 units of
@@ -36,70 +36,259 @@ lvt NMOS half.
   cal (rtl/cal.sv): clk rst_n cal_en code_in[4:0] cmp  ->  sel[4:0] inj rst_cmp done code[4:0]
 ```
 
-After reset release the calibration logic waits 40 cycles for the bias, then
-runs five trials from code 31 down, clearing one bit a trial. In each trial the
-injector draws a 20 uA step from vin and sources a matched copy into the replica
-string of 47.5 units returned to vref, whose tap vth lies 4.3 % above the
-settled output step. The comparator's latch records whether vo passed above
-vth, and the bit stays clear only when it did not. Calibration ends 1.72 us
-after reset release, and done rises. Release may come as soon as the supply
-has ramped.
+After reset release the calibration logic runs five trials from code 31 down,
+clearing one bit a trial. In each trial the injector draws a 20 uA step from vin
+and sources a matched copy into the replica string of 47.5 units returned to
+vref, whose tap vth lies 4.3 % above the settled output step. The comparator's
+latch records whether vo passed above vth, and the bit stays clear only when it
+did not. Calibration ends 1.72 us after reset release, and done rises. Section 5
+gives the sequence.
 
 The trial must see the loop that the photocurrent sees, which shapes three
 blocks. The comparator takes vo and vth through native NMOS followers, so it
 loads each with about 30 fF that changes by less than 4 fF with its state. The
-injector's copy switches at once and its sink 17 to 35 ns later, through
-an RC delay, so the lightly loaded tap has settled before vo peaks. A dummy
-switch keeps the capacitance at vin within 9 fF of its value with the injector
-off. The injector's PMOS mirrors are cascoded so that the reference and the copy
-work at equal Vsd, which holds the copy-to-sink ratio within 0.1 % over the
-corners.
+injector's copy switches at once and its sink 17 to 35 ns later, through an RC
+delay, so the lightly loaded tap has settled before vo peaks. A dummy switch
+keeps the capacitance at vin within 9 fF of its value with the injector off.
+The injector's PMOS mirrors are cascoded so that the reference and the copy work
+at equal Vsd, which holds the copy-to-sink ratio within 0.1 % over the corners.
 
-## 2. Results
+## 2. Pins
 
-The core is drawn in Magic (section 5), and every figure below comes from its
-extracted layout, with the bias, injector, comparator and buffer simulated
-from their schematics with junction areas and estimated wire loads. The
-calibration logic is co-simulated in Icarus and reset is released at the end of
-the 200 ns supply ramp. The run that made them is `signoff run
-signoff/hilq.toml` of 2026-12-23 at revision 2205383, which ended in SIGNOFF
-OPEN with only the model, logic and flow rows open. signoff reports each row as
-met on the schematic, because the four blocks other than the core have no
-layout; the specification draws the core alone. The table gives each row at
-each corner for the 1 pF and 3 pF photodiodes.
+The IP pins are listed below.
 
-| Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| Midband transimpedance | dBOhm | 84 to 88 | 86.3 / 86.3 | 87.1 / 87.1 | 87.6 / 87.6 | 84.7 / 84.7 | 87.6 / 87.6 |
-| Bandwidth (−3 dB) | MHz | ≥ 20 (stretch 28 at 3 pF) | 46.9 / 35.4 | 40.7 / 33.4 | 35.0 / 29.0 | 60.1 / 43.4 | 34.6 / 28.4 |
-| Step overshoot at vout | % | ≤ 10 | 4.37 / 4.34 | 3.08 / 3.65 | 2.76 / 3.92 | 4.26 / 3.69 | 2.88 / 3.91 |
-| Calibration time | us | ≤ 2 | 1.72 / 1.72 | 1.72 / 1.72 | 1.72 / 1.72 | 1.72 / 1.72 | 1.72 / 1.72 |
-| Input noise at 10 MHz, 3 pF | pA/rtHz | ≤ 3 (stretch 2) | 1.52 | 1.19 | 1.63 | 1.37 | 1.68 |
-| Output step per 20 uA | kOhm | 15.85 to 25.12 | 20.61 / 20.61 | 22.89 / 22.89 | 24.07 / 24.07 | 17.22 / 17.22 | 24.08 / 24.08 |
-| Start-up after the supply ramp | us | ≤ 1 | 0.49 / 0.51 | 0.52 / 0.54 | 0.52 / 0.54 | 0.46 / 0.48 | 0.50 / 0.53 |
-| Loop-gain phase margin at code 0 | deg | ≥ 30 | 65.3 / 49.0 | 87.0 / 62.3 | 73.4 / 53.7 | 58.5 / 45.5 | 70.9 / 53.3 |
-| Overshoot, code held across temperature | % | ≤ 10 | 3.29 / 3.11 | 4.52 / 5.48 | 1.68 / 2.35 | 6.71 / 6.05 | 1.70 / 2.28 |
-| Bandwidth, code held across temperature | MHz | ≥ 20 | 48.2 / 36.8 | 38.6 / 31.0 | 36.6 / 30.9 | 56.4 / 39.8 | 36.3 / 30.3 |
-| Tap less settled vo, every trial | % of step | 3.8 to 4.8 | 4.41 / 4.41 | 4.29 / 4.29 | 4.39 / 4.39 | 4.44 / 4.44 | 4.36 / 4.35 |
-| Copy over sink current, every trial | | 0.99 to 1.01 | 1.0002 / 1.0002 | 1.0009 / 1.0009 | 1.0006 / 1.0006 | 1.0001 / 1.0001 | 0.9995 / 0.9993 |
-| Chosen code's trial overshoot less its step overshoot, at vo | % of step | −0.5 to 0.5 | 0.03 / 0.01 | 0.12 / 0.11 | 0.23 / 0.20 | −0.09 / −0.08 | 0.01 / −0.01 |
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| iref | input | 10 uA bias current into the pin |
+| vref | input | 0.8 V input-bias reference |
+| vin | input | photodiode cathode, anode at vss |
+| vout | output | buffered output, rises with photocurrent, drives 1 pF |
+| clk | input | 100 MHz calibration clock |
+| rst_n | input | reset, active low; calibration runs after its release |
+| cal_en | input | high: calibrate after reset; low: code_in drives the array |
+| code_in[4:0] | input | feedback code in manual mode |
+| code[4:0] | output | chosen code |
+| done | output | rises when the code is final |
 
-Each cell gives the 1 pF figure, then the 3 pF one. The last three rows are the
-project's own, and they show that every trial measures the loop that operation
-uses. Mismatch was run at tt with 8 fixed seeds for each photodiode: the
-bandwidth stays between 32.9 and 47.5 MHz and the overshoot at most 4.9 %. Over
-30 fixed seeds at tt the comparator's offset, mean ± 3 sigma, spans −6.8 to
-+6.6 mV (limit ±10 mV, schematic). The supply current at tt is 1.67 mA with the
-injector off. One whole run, transient with the logic and then .ac and .noise,
-took 81 to 98 CPU-seconds at each corner (budget 150).
+While rst_n is low, the array is held at code 31, the most stable setting, the
+injector is off and the latch is held in reset. A reset in the middle of a
+search aborts it.
 
-The phase margin is that of the loop gain, measured by Tian's two injections at
-the input pair's gate, which benches/loop.tcl inserts in a copy of the core's
-netlist. The closed-loop Q at code 0 is printed beside it, with the margin that
-a two-pole loop of that Q would have, as in the first reference. They are given
-below, from the same run.
+## 3. Operating limits
 
-| Corner | Q, 1 pF / 3 pF | Two-pole margin from Q (deg) | Loop-gain margin (deg) | Crossover (MHz) |
+The front end is specified over the conditions below.
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.71 to 1.89 V |
+| Temperature | −40 to 85 C |
+| Photodiode capacitance | 1 to 3 pF, with 50 Ohm series resistance |
+| Photocurrent in operation | 0 to 20 uA |
+| Photocurrent during calibration | at most 0.2 uA |
+| Load on vout | 1 pF |
+| cal_en | stable from before rst_n rises until two clock cycles after |
+
+Calibration needs the emitter off and a dark photodiode. A steady photocurrent
+during the trials lifts vo as well as the step, but not vth, so it eats the
+margin between the tap and the settled step. At most 0.2 uA is allowed during
+calibration, which lifts vo by about 1 % of the step against the tap's margin of
+4.3 to 4.5 %. The model's ambient sweep (section 6) calibrates every photodiode
+with 0.2 uA on. In a run of the first circuit at tt with 3 pF, 1 uA during
+calibration cut the margin from 5.4 % to 0.4 % of the step and moved the code
+from 5 to 10, which lowered the bandwidth from 47 to 31 MHz.
+
+cal_en is sampled until the synchronised reset release, two rising clock edges
+after rst_n rises, so it must hold from before the release until then.
+
+## 4. Results
+
+Every figure below comes from `signoff run signoff/hilq.toml` of 2026-12-23 at
+revision cccf1cf, which ended in SIGNOFF PASS. The core is simulated from its
+extracted layout (section 14), and the bias, injector, comparator and buffer
+from their schematics with junction areas and estimated wire loads. signoff
+reports each row as met on the schematic, because the four blocks other than
+the core have no layout; the specification draws the core alone. The
+calibration logic is co-simulated in Icarus, and reset is released at the end
+of the 200 ns supply ramp. The table gives each row at each corner for the
+1 pF and then the 3 pF photodiode, with the worst figure and its margin to the
+limit.
+
+| Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst | Margin |
+|---|---|---|---|---|---|---|---|---|---|
+| Midband transimpedance | dBOhm | 84 to 88 | 86.3 / 86.3 | 87.1 / 87.1 | 87.6 / 87.6 | 84.7 / 84.7 | 87.6 / 87.6 | 87.6 | 0.4 |
+| Bandwidth (−3 dB) | MHz | ≥ 20 | 46.9 / 35.4 | 40.7 / 33.4 | 35.0 / 29.0 | 60.1 / 43.4 | 34.6 / 28.4 | 28.4 | 8.4 |
+| Step overshoot at vout | % | ≤ 10 | 4.37 / 4.34 | 3.08 / 3.65 | 2.76 / 3.92 | 4.26 / 3.69 | 2.88 / 3.91 | 4.37 | 5.63 |
+| Calibration time | us | ≤ 2 | 1.72 / 1.72 | 1.72 / 1.72 | 1.72 / 1.72 | 1.72 / 1.72 | 1.72 / 1.72 | 1.72 | 0.28 |
+| Output step per 20 uA | kOhm | 15.85 to 25.12 | 20.61 / 20.61 | 22.89 / 22.89 | 24.07 / 24.07 | 17.22 / 17.22 | 24.08 / 24.08 | 24.08 | 1.04 |
+| Start-up after the supply ramp | us | ≤ 1 | 0.49 / 0.51 | 0.52 / 0.54 | 0.52 / 0.54 | 0.46 / 0.48 | 0.50 / 0.53 | 0.54 | 0.46 |
+| Input noise at 10 MHz, 3 pF | pA/rtHz | ≤ 3 (stretch 2) | 1.52 | 1.19 | 1.63 | 1.37 | 1.68 | 1.68 | 1.32 |
+| Loop-gain phase margin at code 0 | deg | ≥ 30 | 65.3 / 49.0 | 87.0 / 62.3 | 73.4 / 53.7 | 58.5 / 45.5 | 70.9 / 53.3 | 45.5 | 15.5 |
+| Overshoot, code held across temperature | % | ≤ 10 | 3.29 / 3.11 | 4.52 / 5.48 | 1.68 / 2.35 | 6.71 / 6.05 | 1.70 / 2.28 | 6.71 | 3.29 |
+| Bandwidth, code held across temperature | MHz | ≥ 20 | 48.2 / 36.8 | 38.6 / 31.0 | 36.6 / 30.9 | 56.4 / 39.8 | 36.3 / 30.3 | 30.3 | 10.3 |
+| Tap less settled vo, every trial, lowest | % of step | ≥ 3.8 | 4.41 / 4.41 | 4.29 / 4.29 | 4.39 / 4.39 | 4.44 / 4.44 | 4.36 / 4.35 | 4.29 | 0.49 |
+| Tap less settled vo, every trial, highest | % of step | ≤ 4.8 | 4.41 / 4.41 | 4.29 / 4.29 | 4.40 / 4.39 | 4.44 / 4.44 | 4.36 / 4.36 | 4.44 | 0.36 |
+| Copy over sink current, every trial |  | 0.99 to 1.01 | 1.0002 / 1.0002 | 1.0009 / 1.0009 | 1.0006 / 1.0006 | 1.0001 / 1.0001 | 0.9994 / 0.9993 | 1.0009 | 0.0091 |
+| Chosen code's trial overshoot less its step overshoot, at vo | % of step | −0.5 to 0.5 | 0.03 / 0.01 | 0.12 / 0.11 | 0.23 / 0.20 | −0.09 / −0.08 | 0.01 / −0.01 | 0.23 | 0.27 |
+
+The last four rows are the project's own, and they show that every trial
+measures the loop that operation uses. Mismatch was run at tt with 8 fixed
+seeds for each photodiode: the bandwidth stays between 32.9 and 47.5 MHz and the
+overshoot at most 4.88 %. Over 30 fixed seeds at each corner the
+comparator's offset, mean ± 3 sigma, spans −6.77 to +6.61 mV (limit ±10 mV,
+schematic). The supply current at tt is 1.67 mA with the injector off.
+
+![Transimpedance after calibration](doc/zt.png)
+
+![Step response after calibration](doc/step.png)
+
+## 5. Calibration sequence and timing
+
+The logic runs from the 100 MHz clock. The table gives each event in clock
+cycles after rst_n rises. A trial sets sel and waits 10 cycles for the output
+to settle. Then inj rises, and the latch reset is released half a cycle later
+on the falling edge, because at ff_cold with 1 pF the output crosses the tap
+8 ns after the step. The latch output is synchronised in two flops, and inj
+stays high until the synchronised value is captured, because the falling output
+would otherwise pass above the falling threshold and set the latch.
+
+| Event | Cycle |
+|---|---|
+| rst_n rises | 0 |
+| internal reset released by the two-flop synchroniser | 2 |
+| first trial starts, code 15 on the array | 42 |
+| inj rises, in each trial | trial start + 10 |
+| latch reset released, on the falling edge | trial start + 10.5 |
+| synchronised latch output captured, bit kept or restored | trial start + 24 |
+| latch reset asserted, on the falling edge | trial start + 24.5 |
+| inj falls | trial start + 25 |
+| next trial starts | trial start + 26 |
+| done rises, code final | 172 |
+
+The 40 cycles before the first trial let the bias settle even when reset is
+released at the end of the supply ramp. The whole circuit takes 1.716 us
+from reset release to done at every corner (limit 2 us). With cal_en low at
+release the code pins drive the array directly, no trial runs, and done rises
+two cycles after release. If code 31 still crosses, the search ends at 31.
+
+![The five trials of a calibration](doc/trials.png)
+
+## 6. Codes against the photodiode
+
+The code that the calibration keeps rises with the photodiode capacitance. The
+transistor figures below are the whole circuit's calibrations at 1 and 3 pF;
+between them, the real-number model of section 7 calibrates the photodiode
+from 1 to 3 pF in 0.05 pF steps at every corner, with the parameters that the
+model bench measures on the transistors at that corner. The table compares
+them, from the run of section 4.
+
+| Corner | Code at 1 pF, transistors / model | Code at 3 pF, transistors / model | Bandwidth at 1 pF, transistors / model (MHz) | Bandwidth at 3 pF, transistors / model (MHz) | Bandwidth error (%) | Code rise, transistors | Sweep: lowest bandwidth (MHz), highest overshoot (%) | Ambient sweep: lowest bandwidth (MHz), highest overshoot (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5 / 6 | 9 / 10 | 46.9 / 43.5 | 35.4 / 33.2 | 7.2 | 4 | 33.2, 4.70 | 33.2, 3.73 |
+| ss_cold | 4 / 5 | 6 / 7 | 40.7 / 37.4 | 33.4 / 31.5 | 8.1 | 2 | 31.5, 4.55 | 31.5, 3.57 |
+| ss_hot | 5 / 5 | 7 / 9 | 35.0 / 35.7 | 29.0 / 27.0 | 7.0 | 2 | 27.0, 4.73 | 27.0, 3.73 |
+| ff_cold | 6 / 6 | 11 / 11 | 60.1 / 59.3 | 43.4 / 42.9 | 1.4 | 5 | 42.9, 4.71 | 41.4, 3.71 |
+| ff_hot | 5 / 5 | 7 / 9 | 34.6 / 35.2 | 28.4 / 26.4 | 7.1 | 2 | 26.4, 4.62 | 24.7, 3.66 |
+
+The model keeps the transistors' code or up to 2 codes more,
+and its calibrated bandwidth lies within 8.1 % of the transistors'
+(row model, limit 15 %). Over the whole sweep its bandwidth
+stays above 26.4 MHz and its overshoot below 4.73 % at
+every corner (rows sweep_bw and sweep_overshoot). Calibrated with 0.2 uA of
+photocurrent, the largest allowed, the sweep keeps at least 24.7 MHz
+with at most 3.73 % overshoot (rows ambient_bw and
+ambient_overshoot).
+
+![Model codes and bandwidth against the photodiode](doc/model_sweep.png)
+
+## 7. Model
+
+model/hilq_frontend.sv is a real-number SystemVerilog model of the front end,
+and model/hilq_model.sv joins it to rtl/cal.sv, unchanged, so the model
+calibrates as the circuit does. Its states are node voltages and currents,
+advanced by forward Euler at a fixed 10 ps step, half a step off the clock
+edges:
+
+- the photodiode node behind 50 Ohm, with the photocurrent drawn from it;
+- vin and vo, coupled by the code's Cf, each with its own capacitance to
+  ground (Cin plus the 0.1 pF pad, and Co);
+- the middle of Rf, which carries the capacitance along its body;
+- the core's transconductance gm, lagged by a pole fp with a right-half-plane
+  zero fz, into vo with the output resistance Ro;
+- the buffer's gain and pole to vout;
+- the injector's sink, which follows inj after a fixed delay, and its copy
+  current and tap, each a first-order lag, with the copy-to-sink ratio and the
+  replica's resistance to the tap;
+- the comparator, which sets the latch when vo stands above vth by its static
+  offset plus the overdrive that a 10 ns peak needs, after its delay.
+
+The model bench (benches/model.tcl) measures every parameter at the corner of
+the run, through the same netlists as the whole bench. benches/model_blocks.tpl
+holds vin and vo of the front end at their rest point and reads the core's
+port admittances at 100 kHz, 56 MHz and 178 MHz for each of the 32 codes, the
+buffer's gain and pole, and the injector's currents and delays after an inj
+step. benches/model_cmp.tpl gives the comparator's static offset from a slow
+ramp and its trip point on a 10 ns peak at the tap's level. The parameters at
+tt are listed below, from the run of section 4, and model/tt.params holds them
+for the logic bench (written by `make model-params`).
+
+| Parameter | Symbol | Value at tt |
+|---|---|---|
+| Transconductance | gm | 4.723 mS |
+| Output resistance | Ro | 90.7 kOhm |
+| Feedback resistance | Rf | 21.46 kOhm |
+| Capacitance along Rf | Crf | 344 fF |
+| Pole of gm | fp | 490 MHz |
+| Right-half-plane zero of gm | fz | 1175 MHz |
+| Buffer gain | Abuf | 0.969  |
+| Buffer pole | fbuf | 243 MHz |
+| Sink current | Isink | 19.86 uA |
+| Copy over sink current |  | 1.0002  |
+| Replica resistance to the tap | Rtap | 22.16 kOhm |
+| Sink delay |  | 25.2 ns |
+| Copy lag |  | 8.5 ns |
+| Tap lag |  | 6.1 ns |
+| Comparator static offset |  | −0.04 mV |
+| Overdrive on a 10 ns peak |  | 1.94 mV |
+| Comparator delay |  | 2.6 ns |
+
+The sweep runs in Verilator, which takes about 0.2 s for the 41 photodiodes
+where Icarus takes 75 s.
+
+## 8. Noise
+
+The noise at 10 MHz with 3 pF splits as below, each term referred to the input
+(pA/rtHz, extracted core). Rf dominates at every corner. ngspice's devices are
+silent in transient, so these figures come from .noise at the calibrated code
+with the logic idle.
+
+| Corner | Total | Rf | Input pair | Folding sinks and their resistors | PMOS load and cascode |
+|---|---|---|---|---|---|
+| tt | 1.52 | 0.89 | 0.57 | 0.51 | 0.34 |
+| ss_cold | 1.19 | 0.75 | 0.43 | 0.37 | 0.29 |
+| ss_hot | 1.63 | 0.91 | 0.67 | 0.57 | 0.38 |
+| ff_cold | 1.37 | 0.86 | 0.45 | 0.43 | 0.28 |
+| ff_hot | 1.68 | 0.90 | 0.70 | 0.59 | 0.39 |
+
+## 9. Supply current
+
+The analog supply current is 1.67 mA at tt with the injector off, from the
+whole bench (limit 6 mA). The calibration logic, taken through the stock flow
+(section 13), draws 114 uA at 1.8 V and 100 MHz by the flow's power
+analysis at the typical corner, with every data net toggling once in ten
+cycles. After done only the clock toggles, so this is an upper estimate. The
+injector adds its 20 uA sink and 20 uA copy during a trial.
+
+## 10. Stability
+
+The phase margin is that of the loop gain at code 0, the least feedback
+capacitance, measured by Tian's two injections at the input pair's gate, which
+benches/loop.tcl inserts in a copy of the core's netlist. The closed-loop Q at
+code 0 is printed beside it, with the margin that a two-pole loop of that Q
+would have, as in the first reference. They are given below for 1 pF and 3 pF,
+from the run of section 4.
+
+| Corner | Q, 1 pF / 3 pF | Two-pole margin from Q, 1 pF / 3 pF (deg) | Loop-gain margin, 1 pF / 3 pF (deg) | Crossover, 1 pF / 3 pF (MHz) |
 |---|---|---|---|---|
 | tt | 1.17 / 1.36 | 45.6 / 40.1 | 65.3 / 49.0 | 66.8 / 41.8 |
 | ss_cold | 0.97 / 1.17 | 52.9 / 45.6 | 87.0 / 62.3 | 100.1 / 45.6 |
@@ -109,46 +298,14 @@ below, from the same run.
 
 The calibration absorbs the feedback wiring. The whole bench measures the
 feedback capacitance at code 0, from vo into vin with vin held and vo driven at
-1 MHz, and the table below gives it with the chosen codes for the core's
-schematic, which carries no wire loads, and for its extraction. The schematic
-figures come from `signoff sim signoff/hilq.toml whole --schematic --samples 0`
-at the same revision. Rf's 46 strips carry about 290 fF to ground along their
-length, and a distributed RC of that kind acts as a negative feedback
-capacitance, which the wiring added between vin and vo only partly offsets. The
-extraction therefore starts about 17 fF lower and its loop lags more at high
-frequency. The search answers with 3 to 6 codes more, and the calibrated
-overshoot stays between 2.8 and 4.4 %.
+1 MHz. Rf's 46 strips carry about 290 fF to ground along their length, and a
+distributed RC of that kind acts as a negative feedback capacitance, so the
+extracted core starts at 79 to 104 fF against the 150 fF drawn. The search
+answers with a higher code than the core's schematic, which carries no wire
+loads, would need: 3 to 6 codes more in the runs of the drawn core's sign-off
+at revision 2205383.
 
-| Corner | Code-0 feedback capacitance, schematic / extracted (fF) | Code with 1 pF, schematic / extracted | Code with 3 pF, schematic / extracted | Bandwidth with 3 pF, schematic / extracted (MHz) |
-|---|---|---|---|---|
-| tt | 108.3 / 91.1 | 1 / 5 | 4 / 9 | 50.7 / 35.4 |
-| ss_cold | 121.0 / 104.3 | 0 / 4 | 2 / 6 | 49.5 / 33.4 |
-| ss_hot | 120.4 / 103.3 | 1 / 5 | 4 / 7 | 38.4 / 29.0 |
-| ff_cold | 96.9 / 79.2 | 1 / 6 | 5 / 11 | 64.1 / 43.4 |
-| ff_hot | 120.6 / 103.9 | 1 / 5 | 3 / 7 | 40.6 / 28.4 |
-
-The core's figures at each corner are given below, from the extracted run.
-The code rises with the photodiode capacitance by 2 to 5 codes at every
-corner.
-
-| Corner | Code | Pair gm seen at vin (mS) | Rf (kOhm) | Buffer gain | vout at rest (V) | Tail Vsd (V) |
-|---|---|---|---|---|---|---|
-| tt | 5 / 9 | 3.85 | 21.46 | 0.969 | 0.275 | 0.60 |
-| ss_cold | 4 / 6 | 4.76 | 23.74 | 0.967 | 0.204 | 0.31 |
-| ss_hot | 5 / 7 | 3.53 | 25.06 | 0.967 | 0.281 | 0.50 |
-| ff_cold | 6 / 11 | 4.34 | 17.93 | 0.970 | 0.261 | 0.68 |
-| ff_hot | 5 / 7 | 2.93 | 25.15 | 0.968 | 0.335 | 0.69 |
-
-The noise at 10 MHz with 3 pF splits as below, each term referred to the input
-(pA/rtHz, extracted core). Rf dominates at every corner.
-
-| Corner | Total | Rf | Input pair | Folding sinks and their resistors | PMOS load and cascode |
-|---|---|---|---|---|---|
-| tt | 1.52 | 0.89 | 0.57 | 0.51 | 0.34 |
-| ss_hot | 1.63 | 0.91 | 0.67 | 0.57 | 0.38 |
-| ff_hot | 1.68 | 0.90 | 0.70 | 0.59 | 0.39 |
-
-## 3. Threshold
+## 11. Threshold
 
 A trial keeps a code when vo's peak stays below the tap plus the comparator's
 effective trip point, which is its static offset plus the overdrive that a
@@ -156,29 +313,29 @@ effective trip point, which is its static offset plus the overdrive that a
 on the comparator alone. The table below gives, at each corner, the settled
 margin of the tap, the trip point and the threshold that the search works to,
 as shares of the 20 uA step, beside the overshoot that the kept code shows at vo
-in its trial, from the extracted run of section 2.
+in its trial, from the run of section 4.
 
 | Corner | Step (mV) | Tap less settled vo (%) | Trip point (mV) | Trip point (%) | Effective threshold (%) | Kept code's trial overshoot at vo, 1 pF / 3 pF (%) |
 |---|---|---|---|---|---|---|
 | tt | 423 | 4.41 | 1.88 | 0.44 | 4.85 | 4.50 / 4.41 |
 | ss_cold | 461 | 4.29 | 1.72 | 0.37 | 4.66 | 3.25 / 3.79 |
-| ss_hot | 493 | 4.39 | 1.84 | 0.37 | 4.76 | 3.05 / 4.16 |
-| ff_cold | 353 | 4.44 | 1.81 | 0.51 | 4.95 | 4.30 / 3.68 |
-| ff_hot | 494 | 4.36 | 1.81 | 0.37 | 4.73 | 2.94 / 3.95 |
+| ss_hot | 493 | 4.39 | 1.84 | 0.37 | 4.77 | 3.04 / 4.16 |
+| ff_cold | 353 | 4.44 | 1.81 | 0.51 | 4.96 | 4.30 / 3.68 |
+| ff_hot | 494 | 4.36 | 1.81 | 0.37 | 4.72 | 2.94 / 3.95 |
 
 The random terms add to this as the root sum of squares. Their 3 sigma values
-are the comparator's 6.6 mV from the offset row (1.3 to 1.9 % of the step), the
+are the comparator's offset from the offset row (1.3 to 1.9 % of the step), the
 copy-to-sink ratio's 0.75 % over 30 seeds of the injector bench, and the
 Rf-to-replica ratio, whose unit-body mismatch in the kit's model gives about
 0.15 %. A trial's step measures the code's overshoot within 0.25 % of the step
-at every corner (last row of the results), so these terms and the one-sided
-ones are all that stand between the search and Q = 0.707.
+at every corner (trial agreement row), so these terms and the one-sided ones
+are all that stand between the search and Q = 0.707.
 
 The injector, comparator, buffer and core were also run alone at the crossings
 of the specification's ranges by `make crossings`, which writes
 doc/crossings.md.
 
-## 4. Settling after a step
+## 12. Settling after a step
 
 The first circuit's vout settled by 0.3 % of the step over 50 ns and lost 0.7 dB
 by 20 MHz. Two causes were found, and neither was a doublet in the loop. Each
@@ -188,11 +345,29 @@ with its state, from +60 fF to −230 fF near balance at 20 MHz, which is where
 vo sits in the dark. The buffer's sink now has a tenth of that gate, and its
 gain at 20 MHz is within 0.04 dB of its gain at 100 kHz at every corner and
 crossing (doc/crossings.md). The comparator's input capacitance now lies within
-4 fF of 30 fF over ±100 mV of input. In the extracted run of section 2 vout overshoots
-4.37 % against 4.47 % at vo at tt with 1 pF, and moves by at most 0.10 % of the
-step after 50 ns at every corner.
+4 fF of 30 fF over ±100 mV of input. In the run of section 4 vout moves by at
+most 0.10 % of the step after 50 ns at every corner.
 
-## 5. Layout
+## 13. Calibration logic
+
+rtl/cal.sv is synthesisable SystemVerilog, checked in three ways, each a bench
+of the sign-off configuration.
+
+| Check | Bench | Result |
+|---|---|---|
+| Self-checking testbench around the model (benches/logic_tb.sv): codes rise with the photodiode, done within 2 us, latch release half a cycle after inj, inj held until capture, reset in mid-search, manual mode and cal_en at reset, every trial crossing ends at 31, a late latch | logic | 0 failures |
+| Reset test in Icarus (benches/reset_tb.sv): every output bit from time zero with reset held and the clock running, stopped and restarted, and after release, in both modes | logic | 0 unknown output bits |
+| Stock OpenROAD flow on sky130hd at 100 MHz (flow/), routed, timed one corner at a time with a 5 % derate | flow | 0 routing, DRC or antenna violations; setup slack 0.454 ns slow and 2.448 ns fast, hold slack 0.592 ns slow and 0.114 ns fast; 158 cells, 1705 um2 |
+
+The flow runs flow/run.sh with flow/config.mk and flow/cal.sdc. Its inputs are
+asynchronous or static and its outputs feed the analog blocks through kit
+buffers, so the constraints ask each output to settle within 4 ns of its clock
+edge. Both corners are timed with the flow's nominal parasitic extraction, and
+the views are ss_100C_1v60 and ff_n40C_1v95, a little beyond the front end's
+supply range on both sides. The planted fault capture_early captures the latch
+one cycle early, and the logic bench catches it.
+
+## 14. Layout
 
 ![Layout of the core](doc/core_layout.png)
 
@@ -220,24 +395,27 @@ units. Their bottom plates are one m3 plate on vo, the fixed 150 fF capacitor
 sits beside them on the same plate, and the transmission gates stand between
 the array and vin with their drivers below them, away from vin.
 
-`signoff run signoff/core.toml` of 2026-12-23 at revision 31f204b ended in
-SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's rules,
-an LVS match, and a loop-gain margin at code 0 of 45.5 to 87.0 degrees over
-the five corners with 1 and 3 pF on the extracted core (limit 30). The planted
-fault vref_via_dropped, a dropped via that leaves the pair's vref gate open,
-fails LVS as it must. Magic extracts each transistor finger as a device of its
-own, which made one whole-circuit transient four times slower, so `make layout`
-merges the parallel fingers back into one device of the summed width with nf
-fingers (scripts/merge_fingers.tcl). signoff simulates that netlist after
-matching it against the schematic, and it keeps every extracted capacitor.
+`signoff run signoff/core.toml` at revision 5823b53 ended in
+SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's
+rules, an LVS match, and a loop-gain margin at code 0 of 45.5 to 87.0 degrees
+over the five corners with 1 and 3 pF on the extracted core (limit 30). The
+planted fault vref_via_dropped, a dropped via that leaves the pair's vref gate
+open, fails LVS as it must. Magic extracts each transistor finger as a device
+of its own, which made one whole-circuit transient four times slower, so `make
+layout` merges the parallel fingers back into one device of the summed width
+with nf fingers (scripts/merge_fingers.tcl). signoff simulates that netlist
+after matching it against the schematic, and it keeps every extracted
+capacitor.
 
-## 6. Set-up and use
+## 15. Set-up and use
 
 The required tools are ngspice 45 with its Icarus co-simulation bridge, Icarus
-Verilog 13, xschem, Magic, netgen, KLayout's Python module (for the layout
-picture), Tcl 8.6 and the SKY130 kit under $PDK_ROOT, and `signoff`, the
-project's sign-off command. Only a run whose last line is SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that every miss is on signoff/pending.
+Verilog 13, Verilator 5, xschem, Magic, netgen, KLayout with its Python module,
+OpenROAD with Yosys and the stock OpenROAD flow under $FLOW_HOME, Tcl 8.6,
+Python 3 with matplotlib (for the plots), the SKY130 kit under $PDK_ROOT, and
+`signoff`, the project's sign-off command. Only a run whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on
+signoff/pending.
 
 On a fresh machine two commands do all the set-up. The first builds the
 netlists and the drawn core and runs the main job, the whole circuit with the
@@ -246,50 +424,39 @@ extracted core at the typical corner with both photodiodes:
     make whole
 
 The second passes the tests (sizing script, measurements, loop gain and Q
-measures, feedback capacitance, finger merge, crossing report):
+measures, feedback capacitance, finger merge, model parameters, logic and flow
+reports, plots, crossing report):
 
     make test
 
-`make layout` draws the core and writes its simulation netlist, `make picture`
-redraws doc/core_layout.png, `make signoff` runs both sign-off configurations, `make crossings` runs the block benches at
-the crossings and writes doc/crossings.md, and `.ci/run` is what CI runs. The
-sizing script prints Cf and the expected code for a loop:
+`make layout` draws the core and writes its simulation netlist, `make signoff`
+runs both sign-off configurations, `make plots` draws the datasheet's plots from
+the sign-off run's tables (with `make picture` for the layout), `make logic` and
+`make flow` run the logic's benches, `make model-params` writes model/tt.params,
+`make crossings` runs the block benches at the crossings and writes
+doc/crossings.md, and `.ci/run` is what CI runs. The sizing script prints Cf
+and the expected code of the two-node loop:
 
     tclsh scripts/cf_sizing.tcl -gm 3.45m -co 0.37p -cin 3.56p -rf 21.47k -q 0.707
 
-## 7. Pins
+## 16. Known limitations
 
-The IP pins are listed below.
+The limitations below are known, with their figures from the run of section 4
+unless another run is named. signoff/pending lists each one that has a figure
+of the project's own, and CI prints it.
 
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.71 to 1.89 V |
-| iref | input | 10 uA bias current into the pin |
-| vref | input | 0.8 V input-bias reference |
-| vin | input | photodiode cathode, anode at vss |
-| vout | output | buffered output, rises with photocurrent, drives 1 pF |
-| clk | input | 100 MHz calibration clock |
-| rst_n | input | reset, active low; calibration runs after its release |
-| cal_en | input | high: calibrate after reset; low: code_in drives the array |
-| code_in[4:0] | input | feedback code in manual mode |
-| code[4:0] | output | chosen code |
-| done | output | rises when the code is final |
+| Limitation | Figure |
+|---|---|
+| Bandwidth with 3 pF at ff_hot is close to the 28 MHz stretch row | 28.4 MHz |
+| Only the core is drawn; the bias, injector, comparator and buffer are simulated from their schematics with estimated wire loads | signoff labels every row "met on the schematic" |
+| The core's excess phase is larger than planned: the model bench fits it at 178 MHz as a pole with a right-half-plane zero, against the plan's 2 GHz for the non-dominant poles | pole 358 to 674 MHz, zero 1.03 to 1.45 GHz; loop-gain margin at code 0 at least 45.5 deg |
+| The comparator's offset exceeds the 6 mV design target of the threshold budget, inside the 10 mV limit | 6.5 to 6.8 mV at 3 sigma over 30 seeds at each corner |
+| The injector puts charge into vin when its sink turns on, and its vin capacitance changes between its states (injector bench) | 1.7 to 6.4 fC against 2 fC; up to 8.9 fF; the kept code's trial agrees with its step within 0.23 % of the step |
+| On the injector bench with 50 fF on the tap, the sink turns on before the tap has settled within 0.1 % at ss_hot, ff_hot and ff_cold | down to −25.7 ns at ff_hot; in the whole circuit the tap lags by at most 0.58 % of the step when vo peaks |
+| The output PMOS load keeps less headroom than planned at some crossings (crossing row of benches/crossings.toml) | 64 to 102 mV above its Vdsat at 21 uA against 98 mV |
+| The model keeps a higher code than the transistors at some corners, so it predicts a lower bandwidth there | up to 2 codes more; bandwidth within 8.1 % (row model, limit 15 %) |
+| The noise figures come from .noise with the logic idle; ngspice has no periodic noise analysis, and its devices are silent in transient | an estimate, not a measurement of the clocked circuit |
+| The flow times both corners with its nominal parasitic extraction | slowest setup slack 0.454 ns, fastest hold slack 0.114 ns |
 
-## 8. Operating limits
-
-Calibration needs the emitter off and a dark photodiode. A steady photocurrent
-during the trials lifts vo as well as the step, but not vth, so it eats the
-margin between the tap and the settled step. At most 0.2 uA is allowed during
-calibration, which lifts vo by about 1 % of the step against the tap's margin of
-4.3 to 4.5 %. In a run of the first circuit at tt with 3 pF, 1 uA during
-calibration cut that margin from 5.4 % to 0.4 % of the step and moved the code
-from 5 to 10, which lowered the bandwidth from 47 to 31 MHz.
-
-The code is chosen once after reset. The drift rows of the sign-off hold it from
-a calibration at one end of the temperature range and run the step at the other.
-
-## 9. Open items
-
-Rows not met and parts not yet built are listed in signoff/pending, which CI
-prints. Design failures met so far are in doc/failures.md, and the review of the
-plan is in doc/design_review.rst.
+Design failures met so far are in doc/failures.md, and the review of the plan
+is in doc/design_review.rst.
