@@ -117,7 +117,7 @@ limit.
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst | Margin |
 |---|---|---|---|---|---|---|---|---|---|
 | Midband transimpedance | dBOhm | 84 to 88 | 86.3 / 86.3 | 87.1 / 87.1 | 87.6 / 87.6 | 84.7 / 84.7 | 87.6 / 87.6 | 87.6 | 0.4 |
-| Bandwidth (−3 dB) | MHz | ≥ 20 | 46.9 / 35.4 | 40.7 / 33.4 | 35.0 / 29.0 | 60.1 / 43.4 | 34.6 / 28.4 | 28.4 | 8.4 |
+| Bandwidth (−3 dB) | MHz | ≥ 20 (stretch 28 at 3 pF) | 46.9 / 35.4 | 40.7 / 33.4 | 35.0 / 29.0 | 60.1 / 43.4 | 34.6 / 28.4 | 28.4 | 8.4 |
 | Step overshoot at vout | % | ≤ 10 | 4.37 / 4.34 | 3.08 / 3.65 | 2.76 / 3.92 | 4.26 / 3.69 | 2.88 / 3.91 | 4.37 | 5.63 |
 | Calibration time | us | ≤ 2 | 1.72 / 1.72 | 1.72 / 1.72 | 1.72 / 1.72 | 1.72 / 1.72 | 1.72 / 1.72 | 1.72 | 0.28 |
 | Output step per 20 uA | kOhm | 15.85 to 25.12 | 20.61 / 20.61 | 22.89 / 22.89 | 24.07 / 24.07 | 17.22 / 17.22 | 24.08 / 24.08 | 24.08 | 1.04 |
@@ -225,8 +225,8 @@ edges:
 The model bench (benches/model.tcl) measures every parameter at the corner of
 the run, through the same netlists as the whole bench. benches/model_blocks.tpl
 holds vin and vo of the front end at their rest point and reads the core's
-port admittances at 100 kHz, 56 MHz and 178 MHz for each of the 32 codes, the
-buffer's gain and pole, and the injector's currents and delays after an inj
+port admittances at 100 kHz and 178 MHz at code 0 and at 56 MHz for each of the
+32 codes, the buffer's gain and pole, and the injector's currents and delays after an inj
 step. benches/model_cmp.tpl gives the comparator's static offset from a slow
 ramp and its trip point on a 10 ns peak at the tap's level. The parameters at
 tt are listed below, from the run of section 4, and model/tt.params holds them
@@ -252,8 +252,8 @@ for the logic bench (written by `make model-params`).
 | Overdrive on a 10 ns peak |  | 1.94 mV |
 | Comparator delay |  | 2.6 ns |
 
-The sweep runs in Verilator, which takes about 0.2 s for the 41 photodiodes
-where Icarus takes 75 s.
+The sweep runs in Verilator. Its 41 photodiodes take 1.6 s at tt after a
+build of about 10 s, where Icarus took 5.5 s for three.
 
 ## 8. Noise
 
