@@ -192,12 +192,11 @@ proc model::blocks {folder} {
   variable f_fit
   variable f_pole
   variable t_inj
+  variable t_tran
   variable rs
   variable cpad
   variable rref
-  set channel [open [file join $root spice hilq.spice]]
-  set top [top_lines [read $channel]]
-  close $channel
+  set top [top_lines [bench::contents [file join $root spice hilq.spice]]]
 
   set deck [string map [list \
     @HEADER@   [bench::setting SIGNOFF_HEADER] \
@@ -206,6 +205,8 @@ proc model::blocks {folder} {
     @F_LOW@    $f_low \
     @F_FIT@    $f_fit \
     @F_POLE@   $f_pole \
+    @T_INJ@    $t_inj \
+    @T_TRAN@   $t_tran \
     @INJECTOR@ injector.txt] [bench::text model_blocks.tpl]]
   set log [bench::run $folder model_blocks $deck]
   set rest [measure::figures $log {vo_op vth_op vout_op}]

@@ -20,7 +20,7 @@ rref    vref_s vref 100
 iref_source vdd iref 10u
 riref   vdd iref 100meg
 
-* logic inputs on the interface cells; inj steps at 20 ns
+* logic inputs on the interface cells; inj steps up at t_inj
 xbuf_sel0    s0      0 0 vdd vdd sel0    sky130_fd_sc_hd__buf_2
 xbuf_sel1    s1      0 0 vdd vdd sel1    sky130_fd_sc_hd__buf_2
 xbuf_sel2    s2      0 0 vdd vdd sel2    sky130_fd_sc_hd__buf_2
@@ -35,7 +35,7 @@ vsel1 s1 0 0
 vsel2 s2 0 0
 vsel3 s3 0 0
 vsel4 s4 0 0
-vinj  inj_s 0 pwl(0 0 20n 0 20.2n {vdd})
+vinj  inj_s 0 pwl(0 0 @T_INJ@ 0 {@T_INJ@ + 0.2n} {vdd})
 vrst  rst_s 0 {vdd}
 
 * Port sources, open for the rest point and then closed onto it
@@ -166,7 +166,7 @@ alter vsel3 dc = 0
 alter vsel4 dc = 0
 set wr_singlescale
 set wr_vecnames
-tran 0.05n 400n 0 0.05n
+tran 0.05n @T_TRAN@ 0 0.05n
 let sink = -i(vforce_in)
 let copy = i(vref_source)
 let tap  = v(vth) - v(vref)

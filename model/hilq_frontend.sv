@@ -5,8 +5,8 @@
 `timescale 1ns / 1ps
 
 // The states are deviations from the rest point and the outputs are levels,
-// in volts, and every parameter is in SI units. The parameters are read at time zero from the
-// file named by +params=FILE, as the model bench writes it.
+// in volts, and every parameter is in SI units. The parameters are read at
+// time zero from the file named by +params=FILE, as the model bench writes it.
 module hilq_frontend #(
   parameter real DT = 10e-12
 ) (
@@ -20,6 +20,8 @@ module hilq_frontend #(
   output real        vth,
   output real        vout
 );
+
+  localparam real TWO_PI = 6.283185307179586;
 
   // ------------------------------------------------------------ parameters
   // photodiode series resistance and pad
@@ -152,8 +154,8 @@ module hilq_frontend #(
     vin      = vin      + DT * ((c_vo + c_f) * i_vin + c_f * i_vo) / det;
     vo_dev   = vo_dev   + DT * (c_f * i_vin + (c_vin + c_f) * i_vo) / det;
     vrf      = vrf      + DT * (i_rfb - i_rfa) / crf;
-    vlag     = vlag     + DT * 2.0 * 3.14159265358979 * fp * (vin - vlag);
-    vout_dev = vout_dev + DT * 2.0 * 3.14159265358979 * fbuf * (abuf * vo_dev - vout_dev);
+    vlag     = vlag     + DT * TWO_PI * fp * (vin - vlag);
+    vout_dev = vout_dev + DT * TWO_PI * fbuf * (abuf * vo_dev - vout_dev);
     i_copy   = i_copy   + DT * ((inj ? ratio * isink : 0.0) - i_copy) / tcopy;
     vth_dev  = vth_dev  + DT * ((inj ? (rref + rtap) * ratio * isink : 0.0) - vth_dev) / ttap;
 
