@@ -11,8 +11,9 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice)
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYERS   := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 LAYOUT   := $(BUILD)/layout/core.gds
+PYTHON   := $${PYTHON_EXE:-python3}
 
-.PHONY: all netlists layout picture plots test whole model-params flow logic signoff crossings clean
+.PHONY: all netlists layout picture plots python-packages test whole model-params flow logic signoff crossings clean
 
 all: netlists layout
 
@@ -48,7 +49,7 @@ $(BUILD)/layout/core_sim.spice: $(LAYOUT) $(BUILD)/netlists/core.spice scripts/m
 picture: doc/core_layout.png
 
 doc/core_layout.png: $(LAYOUT) scripts/layout_png.py
-	$${PYTHON_EXE:-python3} scripts/layout_png.py $(LAYOUT) core $(LAYERS) $@ 1200
+	$(PYTHON) scripts/layout_png.py $(LAYOUT) core $(LAYERS) $@ 1200
 
 # ---------------------------------------------------------------- plots
 # The datasheet's plots from the tables of a sign-off run, beside the layout
@@ -57,11 +58,15 @@ PLOT_RUN       ?= $(BUILD)/signoff/hilq
 PLOT_MODEL_RUN ?= $(PLOT_RUN)
 PLOT_OUT       ?= doc
 
-plots: picture
-	$${PYTHON_EXE:-python3} scripts/plots.py draw --run $(PLOT_RUN) --model-run $(PLOT_MODEL_RUN) --out $(PLOT_OUT)
+plots: picture python-packages
+	$(PYTHON) scripts/plots.py draw --run $(PLOT_RUN) --model-run $(PLOT_MODEL_RUN) --out $(PLOT_OUT)
 
 # ---------------------------------------------------------------- tests and runs
-test: netlists
+# matplotlib draws the plots, and the plot script's tests need it too
+python-packages:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q 'matplotlib==3.11.2'
+
+test: netlists python-packages
 	tclsh tests/all.tcl
 
 whole: netlists layout

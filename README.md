@@ -412,7 +412,8 @@ capacitor.
 The required tools are ngspice 45 with its Icarus co-simulation bridge, Icarus
 Verilog 13, Verilator 5, xschem, Magic, netgen, KLayout with its Python module,
 OpenROAD with Yosys and the stock OpenROAD flow under $FLOW_HOME, Tcl 8.6,
-Python 3 with matplotlib (for the plots), the SKY130 kit under $PDK_ROOT, and
+Python 3 with matplotlib (for the plots, installed by `make test` when
+missing), the SKY130 kit under $PDK_ROOT, and
 `signoff`, the project's sign-off command. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on
 signoff/pending.
