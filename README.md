@@ -190,13 +190,12 @@ them, from the run of section 4.
 | ff_cold | 6 / 6 | 11 / 11 | 60.1 / 59.3 | 43.4 / 42.9 | 1.4 | 5 | 42.9, 4.71 | 41.4, 3.71 |
 | ff_hot | 5 / 5 | 7 / 9 | 34.6 / 35.2 | 28.4 / 26.4 | 7.1 | 2 | 26.4, 4.62 | 24.7, 3.66 |
 
-The model keeps the transistors' code or up to 2 codes more,
-and its calibrated bandwidth lies within 8.1 % of the transistors'
-(row model, limit 15 %). Over the whole sweep its bandwidth
-stays above 26.4 MHz and its overshoot below 4.73 % at
-every corner (rows sweep_bw and sweep_overshoot). Calibrated with 0.2 uA of
-photocurrent, the largest allowed, the sweep keeps at least 24.7 MHz
-with at most 3.73 % overshoot (rows ambient_bw and
+The model keeps the transistors' code or up to 2 codes more, and its
+calibrated bandwidth lies within 8.1 % of the transistors' (row model, limit
+15 %). Over the whole sweep its bandwidth stays above 26.4 MHz and its
+overshoot below 4.73 % at every corner (rows sweep_bw and sweep_overshoot).
+Calibrated with 0.2 uA of photocurrent, the largest allowed, the sweep keeps at
+least 24.7 MHz with at most 3.73 % overshoot (rows ambient_bw and
 ambient_overshoot).
 
 ![Model codes and bandwidth against the photodiode](doc/model_sweep.png)
@@ -224,11 +223,11 @@ edges:
 
 The model bench (benches/model.tcl) measures every parameter at the corner of
 the run, through the same netlists as the whole bench. benches/model_blocks.tpl
-holds vin and vo of the front end at their rest point and reads the core's
-port admittances at 100 kHz and 178 MHz at code 0 and at 56 MHz for each of the
-32 codes, the buffer's gain and pole, and the injector's currents and delays after an inj
-step. benches/model_cmp.tpl gives the comparator's static offset from a slow
-ramp and its trip point on a 10 ns peak at the tap's level. The parameters at
+holds vin and vo of the front end at their rest point and reads the core's port
+admittances at 100 kHz and 178 MHz at code 0 and at 56 MHz for each of the 32
+codes, the buffer's gain and pole, and the injector's currents and delays after
+an inj step. benches/model_cmp.tpl gives the comparator's static offset from a
+slow ramp and its trip point on a 10 ns peak at the tap's level. The parameters at
 tt are listed below, from the run of section 4, and model/tt.params holds them
 for the logic bench (written by `make model-params`).
 
@@ -240,10 +239,10 @@ for the logic bench (written by `make model-params`).
 | Capacitance along Rf | Crf | 344 fF |
 | Pole of gm | fp | 490 MHz |
 | Right-half-plane zero of gm | fz | 1175 MHz |
-| Buffer gain | Abuf | 0.969  |
+| Buffer gain | Abuf | 0.969 |
 | Buffer pole | fbuf | 243 MHz |
 | Sink current | Isink | 19.86 uA |
-| Copy over sink current |  | 1.0002  |
+| Copy over sink current |  | 1.0002 |
 | Replica resistance to the tap | Rtap | 22.16 kOhm |
 | Sink delay |  | 25.2 ns |
 | Copy lag |  | 8.5 ns |
@@ -395,9 +394,8 @@ units. Their bottom plates are one m3 plate on vo, the fixed 150 fF capacitor
 sits beside them on the same plate, and the transmission gates stand between
 the array and vin with their drivers below them, away from vin.
 
-`signoff run signoff/core.toml` at revision 5823b53 ended in
-SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's
-rules, an LVS match, and a loop-gain margin at code 0 of 45.5 to 87.0 degrees
+`signoff run signoff/core.toml` at revision 5823b53 ended in SIGNOFF PASS:
+zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, and a loop-gain margin at code 0 of 45.5 to 87.0 degrees
 over the five corners with 1 and 3 pF on the extracted core (limit 30). The
 planted fault vref_via_dropped, a dropped via that leaves the pair's vref gate
 open, fails LVS as it must. Magic extracts each transistor finger as a device
@@ -412,11 +410,10 @@ capacitor.
 The required tools are ngspice 45 with its Icarus co-simulation bridge, Icarus
 Verilog 13, Verilator 5, xschem, Magic, netgen, KLayout with its Python module,
 OpenROAD with Yosys and the stock OpenROAD flow under $FLOW_HOME, Tcl 8.6,
-Python 3 with matplotlib (for the plots, installed by `make test` when
-missing), the SKY130 kit under $PDK_ROOT, and
-`signoff`, the project's sign-off command. Only a run whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on
-signoff/pending.
+Python 3 with matplotlib (for the plots, installed by `make test` when it is
+missing), the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off
+command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that every miss is on signoff/pending.
 
 On a fresh machine two commands do all the set-up. The first builds the
 netlists and the drawn core and runs the main job, the whole circuit with the
