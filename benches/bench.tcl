@@ -54,14 +54,15 @@ proc bench::run {folder name text} {
   if {[catch {exec -ignorestderr sh -c $script} message]} {
     error "ngspice failed on $deck: $message (see $log and $messages)"
   }
-  foreach path [list $log $messages] {
-    foreach line [split [contents $path] \n] {
+  set printed [contents $log]
+  foreach path [list $log $messages] text [list $printed [contents $messages]] {
+    foreach line [split $text \n] {
       if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|no such vector|failed!} $line]} {
         error "ngspice reported '[string trim $line]' in $path"
       }
     }
   }
-  return [contents $log]
+  return $printed
 }
 
 # User and system time of the children, the second line of the shell's times

@@ -235,12 +235,11 @@ proc model::blocks {folder} {
 
 proc model::write_params {path params} {
   set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "the run's corner"}]
-  set channel [open $path w]
-  puts $channel "# Model parameters at $corner, written by the model bench (benches/model.tcl)"
+  set lines [list "# Model parameters at $corner, written by the model bench (benches/model.tcl)"]
   dict for {name value} $params {
-    puts $channel [format "%-10s %.6e" $name $value]
+    lappend lines [format "%-10s %.6e" $name $value]
   }
-  close $channel
+  bench::write $path "[join $lines \n]\n"
 }
 
 # ---------------------------------------------------------------- bandwidth
@@ -337,14 +336,13 @@ proc model::sweep {folder params_path ambient} {
     error "the sweep ran [dict size $result] photodiodes, not $points"
   }
 
-  set channel [open [file join $folder sweep.txt] w]
-  puts $channel "cpd_pf code bw_mhz overshoot_pct t_cal_us"
+  set lines [list "cpd_pf code bw_mhz overshoot_pct t_cal_us"]
   dict for {point values} $result {
     dict with values {
-      puts $channel [format "%.2f %d %.4f %.4f %.4f" [expr {$cpd * 1e12}] $code [expr {$bw / 1e6}] $overshoot [expr {$t_cal * 1e6}]]
+      lappend lines [format "%.2f %d %.4f %.4f %.4f" [expr {$cpd * 1e12}] $code [expr {$bw / 1e6}] $overshoot [expr {$t_cal * 1e6}]]
     }
   }
-  close $channel
+  bench::write [file join $folder sweep.txt] "[join $lines \n]\n"
   return $result
 }
 

@@ -16,6 +16,7 @@ namespace eval whole {
   variable tail_delay 50e-9
   # Photodiode capacitance; empty takes the run's own
   variable cpd ""
+  variable code_columns {v(code0) v(code1) v(code2) v(code3) v(code4)}
 }
 
 # ---------------------------------------------------------------- decks
@@ -121,28 +122,39 @@ proc whole::chosen_trial {trials code} {
   return [dict get $trials $chosen]
 }
 
-# With a code the logic runs in manual mode and holds it; without one it
-# calibrates.
+# The transient deck run up to t_end. With a code the logic runs in manual
+# mode and holds it; without one it calibrates.
+proc whole::run_transient {folder name code temperature t_end} {
+  set code_in {}
+  for {set bit 4} {$bit >= 0} {incr bit -1} {
+    lappend code_in [expr {$code ne "" && ($code >> $bit) & 1 ? "vdd" : "0"}]
+  }
+  set stimulus [string map [list @CODE_IN@ [join $code_in] @CAL_EN@ [expr {$code eq "" ? "vdd" : "0"}] \
+    @TABLE@ $name.txt @TEND@ $t_end] [bench::text whole_tran.inc]]
+  bench::run $folder $name [deck transient $stimulus $temperature]
+  return [measure::read_table [file join $folder $name.txt]]
+}
+
+# Reset release and done, each where it first rises through half the supply
+proc whole::release_and_done {table t_end} {
+  set half [expr {[bench::setting SIGNOFF_VDD] / 2.0}]
+  set released [measure::first_crossing $table v(rst_buf) $half rise 0 $t_end]
+  set done [measure::first_crossing $table v(done) $half rise $released $t_end]
+  return [list $released $done]
+}
+
 proc whole::transient {folder name code temperature} {
   variable istep
   variable tstep
   variable tend
   variable rest_tolerance
   variable tail_delay
+  variable code_columns
 
-  set code_in {}
-  for {set bit 4} {$bit >= 0} {incr bit -1} {
-    lappend code_in [expr {$code ne "" && ($code >> $bit) & 1 ? "vdd" : "0"}]
-  }
-  set stimulus [string map [list @CODE_IN@ [join $code_in] @CAL_EN@ [expr {$code eq "" ? "vdd" : "0"}] \
-    @TABLE@ $name.txt @TEND@ $tend] [bench::text whole_tran.inc]]
-  bench::run $folder $name [deck transient $stimulus $temperature]
-  set table [measure::read_table [file join $folder $name.txt]]
+  set table [run_transient $folder $name $code $temperature $tend]
   set vdd [bench::setting SIGNOFF_VDD]
   set half [expr {$vdd / 2.0}]
-
-  set released [measure::first_crossing $table v(rst_buf) $half rise 0 $tstep]
-  set done [measure::first_crossing $table v(done) $half rise $released $tstep]
+  lassign [release_and_done $table $tstep] released done
   set step [measure::step $table v(vout) $tstep $tend]
   set core_step [measure::step $table v(x1.vo) $tstep $tend]
   set input_step [measure::step $table v(vin) $tstep $tend]
@@ -155,7 +167,7 @@ proc whole::transient {folder name code temperature} {
   set rest_end [expr {$code eq "" && $first_trial ne "" ? $first_trial : $tstep}]
 
   set figures [dict create \
-    code             [measure::code $table {v(code0) v(code1) v(code2) v(code3) v(code4)} [expr {$tstep - 50e-9}] $half] \
+    code             [measure::code $table $code_columns [expr {$tstep - 50e-9}] $half] \
     t_cal_us         [expr {1e6 * ($done - $released)}] \
     step_kohm        [expr {[dict get $step height] / $istep / 1e3}] \
     overshoot_pct    [dict get $step overshoot_pct] \
@@ -201,16 +213,13 @@ proc whole::transient {folder name code temperature} {
 # search's fixed length: the kept code and the time to done
 proc whole::calibration {folder name} {
   variable trst
-  set tend [expr {$trst + 1.8e-6}]
-  set stimulus [string map [list @CODE_IN@ [lrepeat 5 0] @CAL_EN@ vdd @TABLE@ $name.txt @TEND@ $tend] \
-    [bench::text whole_tran.inc]]
-  bench::run $folder $name [deck transient $stimulus ""]
-  set table [measure::read_table [file join $folder $name.txt]]
+  variable code_columns
+  set t_end [expr {$trst + 1.8e-6}]
+  set table [run_transient $folder $name "" "" $t_end]
+  lassign [release_and_done $table $t_end] released done
   set half [expr {[bench::setting SIGNOFF_VDD] / 2.0}]
-  set released [measure::first_crossing $table v(rst_buf) $half rise 0 $tend]
-  set done [measure::first_crossing $table v(done) $half rise $released $tend]
   return [dict create \
-    code   [measure::code $table {v(code0) v(code1) v(code2) v(code3) v(code4)} [expr {$tend - 10e-9}] $half] \
+    code   [measure::code $table $code_columns [expr {$t_end - 10e-9}] $half] \
     t_cal  [expr {$done - $released}] \
     cpu_s  [bench::cpu_seconds $folder $name]]
 }
